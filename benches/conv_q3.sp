@@ -1,0 +1,18 @@
+conversion at three quarters of C1
+.param vr_volts=0.3 tdelay=0.5n t_pd=2u t_start=8u
+.include benches/include/converter.inc
+
+* dC = 3 C1/4 as three C1 units
+xdc1 cs cx sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
+xdc2 cs cx sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
+xdc3 cs cx sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
+
+.control
+set num_threads=1
+save v(start) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(ovf) i(vdda)
+tran 5n 150u
+.include benches/include/readout.inc
+let x_in = 64*(@c.xdc1.c1[capacitance] + @c.xdc2.c1[capacitance] + @c.xdc3.c1[capacitance])/(@c.xdut.xcore.xint.xc1.xu11.c1[capacitance] + @c.xdut.xcore.xint.xc1.xu22.c1[capacitance] + @c.xdut.xcore.xint.xc1.xu12.c1[capacitance] + @c.xdut.xcore.xint.xc1.xu21.c1[capacitance])
+print x_in
+.endc
+.end

@@ -1,0 +1,13 @@
+conversion at zero difference
+.param vr_volts=0.3 tdelay=0.5n t_pd=2u t_start=8u
+.include benches/include/converter.inc
+
+.control
+set num_threads=1
+save v(start) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(ovf) i(vdda)
+tran 5n 100u
+.include benches/include/readout.inc
+let x_in = 0
+print x_in
+.endc
+.end

@@ -1,0 +1,34 @@
+* supplies, references and inputs of the converter benches
+.include cells/alr_integrator.spice
+.include cells/alr_comparator.spice
+.include cells/alr_analog.spice
+.include benches/include/controller.inc
+
+* Each bench sets vr_volts, tdelay, t_pd and t_start.
+
+* integration settings
+* XSPICE bridges would cut trtol to 1, which doubles the run time, so xtrtol restores it.
+* Trapezoidal integration at the default reltol moved the code at 3C1/4 by up to two
+* against reltol=1e-5; Gear integration at the default reltol gave the converged code.
+.options xtrtol=7 klu method=gear
+
+* supplies
+vdda vdda 0 {vdd}
+vddd vddd 0 {vdd}
+
+* references through their source impedances
+vvr vr_src 0 {vr_volts}
+rvr vr_src vr 100
+cvr vr 0 10n
+vvcm vcm_src 0 0.6
+rvcm vcm_src vcm 1k
+cvcm vcm 0 10n
+
+* clock, power-down and start through 50 Ohm
+vclk clk_src 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
+rclk clk_src clk 50
+vpd pd_src 0 pwl(0 {vdd} {t_pd} {vdd} {t_pd+2n} 0)
+rpd pd_src pd 50
+vstart start_src 0 pwl(0 0 {t_start} 0 {t_start+2n} {vdd} {t_start+2u} {vdd} {t_start+2u+2n} 0)
+rstart start_src start 50
+

@@ -1,0 +1,149 @@
+phase margin of the integrator loop
+.include cells/alr_comparator.spice
+
+* C2 as 40 kit units, top plate on Y
+.subckt c2_units y out
+xu01 y out sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xu02 y out sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xu03 y out sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xu04 y out sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xu05 y out sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xu06 y out sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xu07 y out sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xu08 y out sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xu09 y out sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xu10 y out sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xu11 y out sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xu12 y out sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xu13 y out sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xu14 y out sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xu15 y out sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xu16 y out sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xu17 y out sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xu18 y out sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xu19 y out sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xu20 y out sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xu21 y out sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xu22 y out sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xu23 y out sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xu24 y out sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xu25 y out sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xu26 y out sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xu27 y out sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xu28 y out sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xu29 y out sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xu30 y out sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xu31 y out sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xu32 y out sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xu33 y out sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xu34 y out sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xu35 y out sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xu36 y out sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xu37 y out sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xu38 y out sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xu39 y out sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xu40 y out sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+.ends
+
+* summing node with the sensor, C1 and the wire
+* Each drive plate sits at its level through 1 kOhm with 1 pF to ground.
+.subckt sum_load sum vr
+cx px sum 2p
+rpx px vr 1k
+cpx px 0 1p
+cr pr sum 2p
+rpr pr 0 1k
+cpr pr 0 1p
+xc1a sum ea sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
+xc1b sum ea sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
+xc1c sum eb sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
+xc1d sum eb sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
+rea ea 0 1k
+cea ea 0 1p
+reb eb 0 1k
+ceb eb 0 1p
+cwire sum 0 50f
+.ends
+
+* supplies and references
+.param out2=0.88
+vdda vdda 0 {vdd}
+vpdsrc pdsrc 0 0
+rpd pdsrc pd 50
+vpdbsrc pdbsrc 0 {vdd}
+rpdb pdbsrc pdb 50
+vcmsrc vcmsrc 0 0.6
+rcm vcmsrc vcm 1k
+ccm vcm 0 10n
+vvrsrc vrsrc 0 0.3
+rvr vrsrc vr 100
+cvr vr 0 10n
+vstrobesrc strobesrc 0 0
+rstrobe strobesrc strobe 50
+
+* comparator auto-zero in phi1, compare state in phi2
+vaz1src az1src 0 {vdd}
+raz1 az1src az1 50
+vazb1src azb1src 0 0
+razb1 azb1src azb1 50
+vaz2src az2src 0 0
+raz2 az2src az2 50
+vazb2src azb2src 0 {vdd}
+razb2 azb2src azb2 50
+
+* phi1: unity gain through S_fb, S_x open
+xbias1 vdda 0 pd pdb ibo1 ibc1 alr_bias
+xota1 vdda 0 vcm inn1 out1 ibo1 pd pdb alr_ota
+vinj1 inn1 sum1 dc 0 ac 1
+xsfb1 out1 sum1 vdda 0 vdda 0 alr_tgate wn=3 wp=1
+xsx1 sum1 y1 0 vdda vdda 0 alr_tgate wn=3 wp=1
+xc2a y1 out1 c2_units
+xsum1 sum1 vr sum_load
+xcmp1 vdda 0 out1 vcm cmp1 az1 azb1 strobe ibc1 pd pdb alr_comparator
+ccmpout1 cmp1 0 10f
+
+* phi2: through S_x and C2, S_fb open
+* A 1 TH inductor with a level shift holds OUT at mid-range (out2) for the operating point and is
+* open at AC.
+xbias2 vdda 0 pd pdb ibo2 ibc2 alr_bias
+xota2 vdda 0 vcm inn2 out2 ibo2 pd pdb alr_ota
+vinj2 inn2 sum2 dc 0 ac 1
+xsfb2 out2 sum2 0 vdda vdda 0 alr_tgate wn=3 wp=1
+xsx2 sum2 y2 vdda 0 vdda 0 alr_tgate wn=3 wp=1
+xc2b y2 out2 c2_units
+xsum2 sum2 vr sum_load
+xcmp2 vdda 0 out2 vcm cmp2 az2 azb2 strobe ibc2 pd pdb alr_comparator
+ccmpout2 cmp2 0 10f
+vshift out2 shift2 {out2 - 0.6}
+lservo shift2 sum2 1e12
+
+.control
+set num_threads=1
+save v(sum1) v(inn1) v(sum2) v(inn2) v(out1) v(out2)
+op
+print v(out1) v(out2) v(sum1) v(sum2)
+ac dec 50 1k 1g
+
+* loop gains from the voltage injection
+let t1 = -v(sum1)/v(inn1)
+let t2 = -v(sum2)/v(inn2)
+let t1db = db(t1)
+let t2db = db(t2)
+let t1ph = 180/pi*cph(t1)
+let t2ph = 180/pi*cph(t2)
+meas ac ugf1 when t1db=0 fall=last
+meas ac ugf2 when t2db=0 fall=last
+meas ac ph1 find t1ph at=ugf1
+meas ac ph2 find t2ph at=ugf2
+let pm1_deg = 180 + ph1
+let pm2_deg = 180 + ph2
+let ugf1_mhz = ugf1/1e6
+let ugf2_mhz = ugf2/1e6
+* take the worse phase
+let pm_deg = pm1_deg
+if pm2_deg < pm_deg
+  let pm_deg = pm2_deg
+end
+print pm1_deg pm2_deg ugf1_mhz ugf2_mhz pm_deg
+.endc
+.end

@@ -1,0 +1,27 @@
+* analog top
+* The core leaves C2 outside, so its array can be swapped for the 32- and 48-unit versions.
+.subckt alr_analog_core vdda vssa clk pd cx cr cs vr vcm y out hold rst acc exa exb cmp
+xbias vdda vssa pdo pdob ibo ibc alr_bias
+xphases vdda vssa clk pd hold rst acc exa exb sfb sfbb sx sxb shold sholdb dcx dcxb dcr dcrb
++ dea deab deb debb az azb strobe pdo pdob alr_phases
+xint vdda vssa vcm vr cs y out cx cr ibo sfb sfbb sx sxb shold sholdb dcx dcxb dcr dcrb
++ dea deab deb debb pdo pdob alr_integrator
+xcmp vdda vssa out vcm cmp az azb strobe ibc pdo pdob alr_comparator
+.ends
+
+* macro with its 40-unit C2
+.subckt alr_analog vdda vssa clk pd cx cr cs vr vcm hold rst acc exa exb cmp
+xcore vdda vssa clk pd cx cr cs vr vcm y out hold rst acc exa exb cmp alr_analog_core
+xc2 y out alr_c2_40
+.ends
+
+* C2 20% low and 20% high, for the ratio check
+.subckt alr_analog_c2_32 vdda vssa clk pd cx cr cs vr vcm hold rst acc exa exb cmp
+xcore vdda vssa clk pd cx cr cs vr vcm y out hold rst acc exa exb cmp alr_analog_core
+xc2 y out alr_c2_32
+.ends
+
+.subckt alr_analog_c2_48 vdda vssa clk pd cx cr cs vr vcm hold rst acc exa exb cmp
+xcore vdda vssa clk pd cx cr cs vr vcm y out hold rst acc exa exb cmp alr_analog_core
+xc2 y out alr_c2_48
+.ends

@@ -1,0 +1,141 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading and hand calculation only. Each
+finding below was worked as a concrete failing case, fixed in the plan, and given a test
+or a run in this project. The result column gives what the run showed on the schematic at
+the corner named; a run that has not been made yet says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 20 12
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Result
+   * - R1
+     - With S_x between OUT and C2, a transmission gate at slow (1.62 V, -20 C) stops
+       conducting for OUT between about 0.75 V and 0.97 V, which puts a pole near the
+       phi2 loop's crossover for most of a conversion at 3C1/4.
+     - serious
+     - S_x joins the summing node to C2's top plate (Y), and C2's bottom plate is OUT, so
+       every summing-node switch opens and closes at VCM. Ron of S_fb and S_x at most
+       1 kOhm at slow.
+     - ``ota_loop`` in phi2 at slow, ``conv_q3`` at slow, ``make sw-ron``
+     - RESULT_R1
+   * - R2
+     - Mode signals change 0.5 to 1 ns after CLK rises while S_x is still closed for
+       2 to 4 ns, so CR and E1 move with S_x closed at the end of the 64th accumulation
+       (0.3 to 2.5 LSB, set by gate and controller delay).
+     - serious
+     - Mode changes pass through latches that are transparent only while the delayed
+       phi1 is high. Drive plates rest at their phi1 level outside their step. Only HOLD
+       acts at once, when PD rises.
+     - ``make ctrl-delay`` (conv_q3 at slow with the controller's output delay at 0.1 ns
+       and 5 ns), ``make out-step``
+     - RESULT_R2
+   * - R3
+     - At VCM = 0.6 V the PMOS half of a transmission gate is off, so there is no
+       cancellation. S_fb sized for 1 kOhm leaves about 2 fC per opening at tt, giving
+       code 50 at 3C1/4 and 18 at C1/4.
+     - serious
+     - Dummy switches on the summing-node side of S_fb and S_x, gated in antiphase and
+       trimmed in the loop. Residue at most 0.1 fC per cycle at every corner.
+     - ``make sw-charge`` (tt, slow, fast), ``conv_zero`` and ``conv_q1`` at tt
+     - RESULT_R3
+   * - R4
+     - CODE = floor(x) puts x = 0, 16, 48 and the whole ramp on decision edges, so finite
+       gain alone hides code 63.
+     - serious
+     - C1 is four units and the first extraction fires two of them, uncounted, so
+       CODE = round(x).
+     - ``conv_zero``, ``conv_q1``, ``conv_q3``; the model bench (not built yet)
+     - RESULT_R4
+   * - R5
+     - A 60 degree OTA target leaves out S_fb's Ron and part of the load, so the loop
+       would read 42 to 53 degrees.
+     - serious
+     - The OTA is designed for 70 degrees through the real S_fb into at least 6.5 pF.
+       ``ota_loop`` holds transistor switches and the comparator's load in both phases.
+     - ``ota_loop`` at every corner
+     - RESULT_R5
+   * - R6
+     - Phase wires beside the summing node couple 0.4 to 0.9 fF in layout, which is 1.1
+       to 2.4 LSB at 3C1/4.
+     - serious
+     - Shields over the summing node and Y. Extracted coupling from every switching net
+       to both stays under 0.05 fF.
+     - ``first_conversion`` on the extracted core, a listing of coupling to the summing
+       node and Y
+     - not run: the core is not drawn yet (listed in signoff/pending)
+   * - R7
+     - dC made by scaling one MIM device does not follow C1 over the capacitor corners
+       (x = 48.13 at slow and 47.87 at fast).
+     - moderate
+     - dC is built from whole units identical to C1's unit, and every conversion bench
+       prints 64·dC/C1 (``x_in``).
+     - every conversion bench
+     - RESULT_R7
+   * - R8
+     - Once the core is drawn, C2 can no longer be made 20% low for ``c2_shift``.
+     - moderate
+     - The C2 array is a leaf cell of its own, typed out in 32-, 40- and 48-unit versions
+       by cells/gen_c2.py, and ``c2_shift`` swaps the version.
+     - ``c2_shift``; ``make cells-check`` compares the committed netlists with the
+       generator
+     - RESULT_R8
+   * - R9
+     - No binding row checks that the bias is off in power-down, and no bench applies an
+       over-range input.
+     - moderate
+     - Rows pd_bias_off (at every corner) and overflow (conv_over at every corner).
+     - ``pd_leak`` and ``conv_over`` at every corner; a planted fault that removes the
+       bias PD clamp (not written yet, listed in signoff/pending)
+     - RESULT_R9
+   * - R10
+     - An uncancelled pfet_01v8_lvt comparator pair needs about 170 um2 per device for
+       1.2 mV sigma, adding about 1 pF to OUT.
+     - moderate
+     - The preamp stores its input offset in phi1, which also cancels the OTA's offset.
+     - ``cmp_offset`` at slow with 30 seeds, ``conv_q3`` with 5 seeds at tt
+     - RESULT_R10
+
+Second review
+-------------
+
+A second reading of the plan raised two more cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 20 12
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Result
+   * - S1
+     - During wake-up the hold switches tie OUT and the summing node to VCM while the OTA
+       starts, so the OTA has no feedback. Its offset saturates the second stage, which
+       pulls VCM down through its 1 kOhm source, and the disturbance is still decaying
+       when accumulation starts (about 3 LSB).
+     - serious
+     - The hold switches open when PD falls, and the controller holds RST through the
+       wake-up, so S_fb and S_x keep the OTA in unity gain. ``conv_q3``, with its
+       mismatch seeds, raises START during the wake-up so the conversion follows at once.
+     - ``conv_q3`` at every corner and 5 seeds at tt; the controller's testbench checks
+       hold = 0 and rst = 1 through the wake-up
+     - RESULT_S1
+   * - S2
+     - If HOLD or RST were decoded from the state register, a change such as 011 to 100
+       could pulse them, and a 1 ns closing of S_x at code 48 moves about 5 LSB.
+       Simulations without gate delays cannot show it.
+     - serious
+     - HOLD, RST, ACC, EXA and EXB each come straight from a flip-flop, with HOLD's
+       flip-flop set asynchronously by PD.
+     - ``make ctrl-structure`` proves it on the synthesised netlist
+     - RESULT_S2
