@@ -6,23 +6,13 @@ CONFIG := signoff/alrslope.toml
 SIM := signoff sim $(CONFIG)
 RUNS := build/runs
 
-.PHONY: all build ctrl-triple cells-check demo test unit signoff pending clean
+.PHONY: all build cells-check demo test unit script-test signoff pending clean
 
 all: build
 
 -include mk/ctrl.mk
 
-build: ctrl ctrl-triple cells-check
-
-# three controllers in one d_cosim library, for c2_shift
-ctrl-triple: build/ctrl/alr_ctrl_triple.so
-
-build/ctrl/alr_ctrl_triple.so: benches/include/alr_ctrl_triple.v rtl/alr_ctrl.sv
-	rm -rf build/ctrl/alr_ctrl_triple_obj_dir $@
-	mkdir -p build/ctrl
-	cd build/ctrl && ngspice vlnggen $(abspath $^) > vlnggen_triple.log 2>&1 \
-	  || { cat vlnggen_triple.log; exit 1; }
-	test -f $@ || { cat build/ctrl/vlnggen_triple.log; echo "vlnggen wrote no library"; exit 1; }
+build: ctrl cells-check
 
 # check the generated C2 netlists against their generator
 cells-check:
@@ -37,7 +27,11 @@ cells-check:
 demo: build
 	@$(SIM) conv_q3 --corner tt --samples 0 -j 1
 
-unit: build ctrl-test ctrl-structure reset-test ctrl-selftest
+unit: build script-test ctrl-test ctrl-structure reset-test ctrl-selftest
+
+# tests of the project's own measurement scripts
+script-test:
+	$(PYTHON) tests/test_shift.py
 
 signoff: build
 	signoff run $(CONFIG)
@@ -53,18 +47,22 @@ clean:
 
 # runs outside the sign-off
 CORNERS := tt,slow,fast
-.PHONY: sw-charge sw-ron ctrl-delay out-step phases
+RUNS := signoff sim benches/runs.toml
+.PHONY: sw-charge sw-ron ctrl-delay out-step phases cmp-hold
 sw-charge: build
-	$(SIM) sw_charge --corner $(CORNERS) -j 3
+	$(RUNS) sw_charge --corner $(CORNERS) -j 3
+
+out-step: build
+	$(RUNS) out_step --corner $(CORNERS) -j 3
+
+ctrl-delay: build
+	$(RUNS) ctrl_delay --corner slow
+
+cmp-hold: build
+	$(RUNS) cmp_hold --corner $(CORNERS) -j 3
 
 sw-ron: build
 	$(SIM) sw_ron --corner $(CORNERS) -j 3
-
-ctrl-delay: build
-	$(SIM) ctrl_delay --corner slow
-
-out-step: build
-	$(SIM) out_step --corner $(CORNERS) -j 3
 
 phases: build
 	$(SIM) phases --corner $(CORNERS) -j 3

@@ -30,7 +30,7 @@ vstrobe strobe_src 0 pulse(0 {vdd} 1.0005u 2n 2n 498n 1u)
 rstrobe strobe_src strobe 50
 
 * integrator output: 0.6 V in phi1, 0.6 V plus the cycle's step in phi2
-* The step settles 5 ns into phi2 and stays through the strobe. From settle after CLK rises it
+* The step starts 5 ns into phi2 and stays through the strobe. From settle after CLK rises it
 * falls back to 0.6 V, as when S_fb closes, with 8 ns at the source and 4 ns at in, about
 * 10 ns in all. Each step is set 250 ns into phi1, where the envelope is zero.
 vstep step 0 pwl(0 0 0.25u 0 0.251u -5m
@@ -60,8 +60,8 @@ ccmp cmp 0 10f
 .control
 set num_threads=1
 
-* Hold the step at 0.1 ns or less. The error control leaves the step at its maximum through the
-* strobe edge, and 0.2 ns steps decide a 5 mV input the wrong way at fast.
+* Hold the step at 50 ps or less. The error control leaves the step at its maximum through the
+* strobe edge, and 0.1 ns steps can decide a 5 mV input the wrong way at fast.
 save v(cmp) v(step) v(xdut.xlat.winb)
 let cycles = 21
 let hold_errors = 0
@@ -82,7 +82,7 @@ foreach setting 1 2 3 4 5
   alterparam settle = $delay
   alterparam kick = $kicked
   reset
-  tran 0.2n 22.01u 0 0.1n
+  tran 0.2n 22.01u 0 50p
   let run_hold = 0
   let run_decision = 0
 
@@ -128,7 +128,7 @@ foreach setting 1 2 3 4 5
   set run_decision_text = "$&run_decision"
   set run_window_text = "$&run_window"
   setplot const
-  let window_close_ns = window_close_ns + ($run_window_text - window_close_ns)*($run_window_text > window_close_ns)
+  let window_close_ns = window_close_ns + ($run_window_text - window_close_ns)*($run_window_text gt window_close_ns)
   let hold_errors = hold_errors + $run_hold_text*(1 - $kicked)
   let kick_errors = kick_errors + $run_hold_text*$kicked
   let decision_errors = decision_errors + $run_decision_text

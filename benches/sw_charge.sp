@@ -6,16 +6,18 @@ switch charge per cycle in the integrator loop
 
 .control
 set num_threads=1
-save v(acc) v(xdut.out) v(clk)
+save v(acc) v(xdut.out) v(cs)
 tran 5n 70u
 let vhalf = 0.5*@vdda[dc]
 
-* find the first accumulation cycle, then read OUT at the end of phi2 of cycles 5 and 45
+* find the first accumulation cycle, then read C2 at the end of phi2 of cycles 5 and 45
 meas tran tacc when v(acc)=$&vhalf rise=1
 let t_first = tacc + 5u - 20n
 let t_last = tacc + 45u - 20n
-meas tran out_first find v(xdut.out) at=$&t_first
-meas tran out_last find v(xdut.out) at=$&t_last
+* C2's voltage is OUT against the summing node, so a drift of VCM through its 1 kOhm does not count
+let vc2 = v(xdut.out) - v(cs)
+meas tran out_first find vc2 at=$&t_first
+meas tran out_last find vc2 at=$&t_last
 let c2 = 40*@c.xdut.xc2.xu00.c1[capacitance]
 let q_cycle_fc = c2*(out_last - out_first)/40*1e15
 print q_cycle_fc

@@ -5,8 +5,9 @@
 xota vdda vssa vcm sum out ibo pd pdb alr_ota
 
 * summing-node switches
+* The wider dummy on S_x sets the per-cycle residue near zero, see alr_sumsw.
 xsfb sum out sfb sfbb vdda vssa alr_sumsw
-xsx sum y sx sxb vdda vssa alr_sumsw wd=1.655
+xsx sum y sx sxb vdda vssa alr_sumsw wd=1.865
 
 * power-down hold
 * Both sit at VCM whenever they switch, so small NMOS-sized gates are enough.

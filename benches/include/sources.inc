@@ -8,9 +8,10 @@
 
 * integration settings
 * XSPICE bridges would cut trtol to 1, which doubles the run time, so xtrtol restores it.
-* Trapezoidal integration at the default reltol moved the code at 3C1/4 by up to two
-* against reltol=1e-5; Gear integration at the default reltol gave the converged code.
-.options xtrtol=7 klu method=gear
+* At the default reltol, large steps at S_fb's closing let latches in the phase generator
+* and the comparator settle in the wrong state, and the code at 3C1/4 moved by up to two
+* against reltol=1e-5, so reltol is 1e-4 with Gear integration.
+.options xtrtol=7 klu method=gear reltol=1e-4
 
 * supplies
 vdda vdda 0 {vdd}

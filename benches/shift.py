@@ -1,0 +1,145 @@
+#!/usr/bin/env python3
+"""Code-shift benches: one deck converted three times side by side"""
+import os
+import pathlib
+import re
+import subprocess
+import sys
+import tomllib
+
+# variants of each bench, nominal first, then low and high
+BENCHES = {
+    "c2": [("c2_40", "top", "alr_analog"), ("c2_32", "top", "alr_analog_c2_32"), ("c2_48", "top", "alr_analog_c2_48")],
+    "vr": [("vr_300", "vr", "0.3"), ("vr_250", "vr", "0.25"), ("vr_350", "vr", "0.35")],
+}
+TEMPLATE = "benches/shift.sp"
+CONFIG = "signoff/alrslope.toml"
+INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
+CODE = re.compile(r"^code\s*=\s*(\S+)\s*$")
+
+
+class BenchError(Exception):
+    pass
+
+
+def inline(path, root, depth=0):
+    """Return a deck's text with its .include lines expanded and $ROOT replaced."""
+    if depth > 8:
+        raise BenchError(f"includes nest too deep at {path}")
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise BenchError(f"missing include {path}")
+    lines = []
+    for line in path.read_text().splitlines():
+        match = INCLUDE.match(line)
+        if match:
+            target = pathlib.Path(match.group(1).replace("$ROOT", str(root)))
+            if not target.is_absolute():
+                target = root / target
+            lines.append(inline(target, root, depth + 1))
+        else:
+            lines.append(line.replace("$ROOT", str(root)))
+    return "\n".join(lines)
+
+
+def swap_top(text, top):
+    """Put the analog top of one C2 version into the macro instance."""
+    pattern = re.compile(r"^(xdut\s.*\s)alr_analog\s*$", re.MULTILINE)
+    swapped, count = pattern.subn(lambda m: m.group(1) + top, text)
+    if count != 1:
+        raise BenchError(f"expected one xdut instance of alr_analog, found {count}")
+    return swapped
+
+
+def set_vr(text, volts):
+    """Give the deck's reference source another voltage."""
+    pattern = re.compile(r"^(\.param\s+vr_volts=)\S+", re.MULTILINE)
+    changed, count = pattern.subn(lambda m: m.group(1) + volts, text)
+    if count != 1:
+        raise BenchError(f"expected one '.param vr_volts=' line, found {count}")
+    return changed
+
+
+def variant(text, kind, value):
+    """Apply one variant to the deck's body."""
+    if kind == "top":
+        return swap_top(text, value)
+    if kind == "vr":
+        return set_vr(text, value)
+    raise BenchError(f"unknown variant kind {kind!r}")
+
+
+def parse_code(log):
+    """Return the code printed by the readout, or raise."""
+    codes = [CODE.match(line.strip()) for line in log.splitlines()]
+    codes = [match.group(1) for match in codes if match]
+    if len(codes) != 1:
+        raise BenchError(f"expected one 'code = N' line, found {len(codes)}")
+    try:
+        value = float(codes[0])
+    except ValueError as error:
+        raise BenchError(f"unreadable code {codes[0]!r}") from error
+    if value != round(value) or not 0 <= value <= 63:
+        raise BenchError(f"code {value} is not a 6-bit code")
+    return int(value)
+
+
+def shifts(nominal, low, high):
+    """Absolute code shifts of C2 20% low and 20% high against nominal."""
+    return abs(low - nominal), abs(high - nominal)
+
+
+def leaf_cells(root, supplied):
+    """Schematics of the configuration's leaf cells that signoff did not supply."""
+    library = tomllib.loads((root / CONFIG).read_text())["library"]
+    pattern = library["schematic"]
+    return [root / pattern.replace("{cell}", cell) for cell in library["cells"] if cell not in supplied]
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        raise BenchError(f"usage: shift.py {'|'.join(BENCHES)}")
+    variants = BENCHES[argv[1]]
+    root = pathlib.Path.cwd()
+    try:
+        header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
+        netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
+        work = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    except KeyError as error:
+        raise BenchError(f"not run by signoff: {error} is unset") from error
+    supplied = set(re.findall(r"^\.subckt\s+(\S+)", netlist.read_text(), re.MULTILINE | re.IGNORECASE))
+    cells = "\n".join(f".include {path}" for path in leaf_cells(root, supplied))
+    template = inline(root / TEMPLATE, root)
+    title, body = template.split("\n", 1)
+
+    # write and start the three conversions
+    runs = {}
+    for name, kind, value in variants:
+        deck = work / f"{name}.sp"
+        deck.write_text(f"{title}, {name}\n.include {header}\n.include {netlist}\n{cells}\n{variant(body, kind, value)}\n")
+        log = open(work / f"{name}.log", "w")
+        print(f"shift: converting {name}", flush=True)
+        runs[name] = (subprocess.Popen(["ngspice", "-b", str(deck)], cwd=work, stdout=log, stderr=subprocess.STDOUT), log)
+
+    # collect the codes
+    codes = []
+    for name, (process, log) in runs.items():
+        status = process.wait()
+        log.close()
+        text = (work / f"{name}.log").read_text(errors="replace")
+        if status != 0:
+            raise BenchError(f"ngspice failed in {name} (exit {status})")
+        codes.append(parse_code(text))
+        print(f"code_{name} = {codes[-1]}")
+
+    shift_low, shift_high = shifts(*codes)
+    print(f"shift_low = {shift_low}")
+    print(f"shift_high = {shift_high}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv)
+    except BenchError as error:
+        print(f"shift: {error}", file=sys.stderr)
+        sys.exit(1)

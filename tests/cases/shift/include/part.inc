@@ -1,0 +1,2 @@
+* part
+.model core d_cosim simulation="$ROOT/build/ctrl/lib.so"

@@ -1,0 +1,4 @@
+inline test deck
+.include include/part.inc
+xdut a b c alr_analog
+.end

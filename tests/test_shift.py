@@ -1,0 +1,78 @@
+#!/usr/bin/env python3
+"""Tests of the code-shift benches' own logic"""
+import pathlib
+import sys
+import unittest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import shift  # noqa: E402
+
+CASES = ROOT / "tests" / "cases" / "shift"
+
+
+class ParseCode(unittest.TestCase):
+    def test_known_answer(self):
+        log = "tdone = 1.3e-04\ncode = 4.800000e+01\n"
+        self.assertEqual(shift.parse_code(log), 48)
+
+    def test_near_codes_differ(self):
+        self.assertEqual(shift.parse_code("code = 2.400000e+01"), 24)
+        self.assertEqual(shift.parse_code("code = 4.700000e+01"), 47)
+
+    def test_missing_code_fails(self):
+        with self.assertRaises(shift.BenchError):
+            shift.parse_code("tdone = 1.3e-04\n")
+
+    def test_garbled_code_fails(self):
+        for log in ("code = 4.8e+0x", "code = 47.5", "code = 64", "code = -1", "code = 1\ncode = 2"):
+            with self.subTest(log=log), self.assertRaises(shift.BenchError):
+                shift.parse_code(log)
+
+
+class Shifts(unittest.TestCase):
+    def test_known_answer(self):
+        self.assertEqual(shift.shifts(48, 47, 50), (1, 2))
+
+    def test_both_orders(self):
+        self.assertEqual(shift.shifts(48, 50, 47), (2, 1))
+        self.assertEqual(shift.shifts(47, 48, 48), (1, 1))
+
+
+class Deck(unittest.TestCase):
+    def test_inline_and_root(self):
+        text = shift.inline(CASES / "top.sp", CASES)
+        self.assertIn(f'simulation="{CASES}/build/ctrl/lib.so"', text)
+        self.assertNotIn(".include", text)
+
+    def test_missing_include_fails(self):
+        with self.assertRaises(shift.BenchError):
+            shift.inline(CASES / "absent.sp", CASES)
+
+    def test_swap_top(self):
+        text = "title\nxdut a b c alr_analog\nxother alr_analog_core\n"
+        swapped = shift.swap_top(text, "alr_analog_c2_32")
+        self.assertIn("xdut a b c alr_analog_c2_32\n", swapped)
+        self.assertIn("xother alr_analog_core", swapped)
+
+    def test_swap_top_needs_one_instance(self):
+        with self.assertRaises(shift.BenchError):
+            shift.swap_top("title\nx1 a b alr_analog\n", "alr_analog_c2_48")
+
+
+class Variant(unittest.TestCase):
+    def test_vr_known_answer(self):
+        text = "title\n.param vr_volts=0.3 tdelay=0.5n\n"
+        self.assertEqual(shift.variant(text, "vr", "0.25"), "title\n.param vr_volts=0.25 tdelay=0.5n\n")
+
+    def test_vr_needs_its_line(self):
+        with self.assertRaises(shift.BenchError):
+            shift.variant("title\n.param tdelay=0.5n\n", "vr", "0.35")
+
+    def test_unknown_kind_fails(self):
+        with self.assertRaises(shift.BenchError):
+            shift.variant("title\n", "temp", "85")
+
+
+if __name__ == "__main__":
+    unittest.main(verbosity=2)
