@@ -4,6 +4,26 @@ Design notes
 Each entry is a failure met while the converter was built, with its cause and its fix.
 Figures come from the schematic unless an entry says otherwise.
 
+Waveforms of one conversion
+---------------------------
+
+The waveforms of a conversion at 3C1/4 at tt (schematic, ``conv_q3`` with the integrator
+output, Y, the summing node, the switch gates, the plate selects, the comparator's preamp
+outputs and ``cmp`` saved) show the following.
+
+- In every phi1 OUT returns to 0.6000 V within a few tens of ns and the summing node sits
+  about 0.1 mV above VCM, which is the OTA's offset.
+- In accumulation OUT steps up by 5.59 mV per phi2 and reaches 0.958 V after the 64th
+  cycle (357.5 mV above its phi1 level). The half step takes 3.8 mV and each full step
+  about 7.5 mV.
+- S_x opens about 3 ns after CLK rises and S_fb closes about 15 ns later, so the
+  non-overlap gap is about 15 ns at tt. Opening S_x kicks Y and OUT by about -16 mV for
+  2 ns. At tt the comparator has decided by then, but at fast S_x opens only 0.04 ns
+  after the strobe (``sx_fall`` 1.54 ns), so that margin is thin.
+- The preamp's outputs saturate (about 1 V apart) while OUT stands more than about
+  60 mV from its phi1 level, and resolve to 50 to 100 mV for a one-step residue.
+- ``cmp`` rises about 2.5 ns after the strobe and holds through the next cycle.
+
 Conversion benches
 ------------------
 
@@ -68,3 +88,83 @@ The first switch-charge bench read VCM's drift as charge
    Reading OUT against ground over 40 cycles included VCM settling through its 1 kOhm and
    10 nF after the wake-up. The bench now reads OUT against the summing node, which is
    C2's voltage.
+
+Latches settled in the wrong state at large time steps
+   In a conversion at tt the rst and hold latches of the phase generator both flipped
+   while closed, in one 0.4 ns step just as S_fb closed. S_x then closed in phi1 for 8 ns
+   and discharged C2 by 206 mV, and the conversion ended at code 20. Neither input had
+   moved, and a run with other tolerances did not flip, so the flip was numerical. The
+   conversion benches now run at reltol 1e-4 with Gear integration.
+
+Comparator
+----------
+
+The SR latch followed the StrongARM through all of phi1
+   The set and reset lines were live for as long as the latch clock was high, so a flip
+   of the regenerated StrongARM while OUT fell back in phi1 rewrote ``cmp`` after the
+   controller had read it; one conversion ended 16 codes early. The set and reset lines
+   now pass a window that opens at the strobe's rising edge and closes 3.3 ns later at
+   slow and 1.5 ns later at fast. A current pulse forced into the StrongARM 30 ns into
+   phi1 (``make cmp-hold``) no longer moves ``cmp``.
+
+The latch's reset kick was stored by the auto-zero
+   The latch reset 2 ns before az opened, and the channel charge that its input pair
+   gave back lifted the preamp's gates by 27 mV, part of which was stored as offset. The
+   latch clock's falling edge is delayed by a weak PMOS into 53 fF, so the reset comes
+   after az opens.
+
+Preamp gain below 8 at fast
+   With plain resistor loads the gain from OUT was 6.7 at fast. PMOS bleed sources now
+   carry half of each side's current, so the loads are twice as large for the same drop
+   and the gain is 12 to 17.
+
+Minimum-length PMOS leaked in power-down
+   A pfet_01v8 of L = 0.15 um leaks about 55 nA/um at ff and 85 C, which put the
+   comparator at 240 nA and the phase generator at 2.1 uA in power-down. Every PMOS that
+   is off in power-down has L = 0.25 um, which leaks about 2.6 pA/um.
+
+Bias and OTA
+------------
+
+Folding sinks in triode
+   The folding nodes sat at 0.12 V because the cascode gate bias was too low. Wider
+   sinks (4/1) and a long bias diode (0.42/6) lift them to 0.27 to 0.40 V over the
+   corners.
+
+Top cascode mirror in triode at slow
+   A pfet_01v8 needs 1.1 to 1.2 V of source-gate voltage at 2.5 uA, which left the top
+   devices 60 mV at 1.62 V. A 0.42/8 PMOS diode moves the cascode bias down and gives
+   0.22 V at slow and 0.5 V at fast.
+
+Bias output mirror out of saturation
+   The ibo mirror had 93 mV across it and delivered 4.69 uA. A long cascode-bias diode
+   and a wider cascode give 0.22 to 0.31 V and 5.02 uA at tt.
+
+Phase margin 63 to 68 degrees at fast
+   With a 5 kOhm nulling resistor the zero sat too high. 10 kOhm puts it near the second
+   pole, and a 1.35 pF Miller capacitor keeps the slow UGF above 5 MHz.
+
+Slew at slow below the target
+   The OTA slews at about 4 V/us at slow against the 5 V/us target, because the beta
+   multiplier's current runs 26% low there. Settling to 0.1% still takes under 380 ns of
+   the 500 ns phase, so the target stays open (not a row of the specification).
+
+Phase generator
+---------------
+
+Delay spread from res and cap corners moving together
+   ``sx_fall`` spread from 1.47 ns at fast to 3.46 ns at slow, because slow pairs res high
+   with cap high. The clock delay uses a thin-oxide gate capacitor, whose RC moves under
+   10% across corners.
+
+Slow RC ramps into plain inverters
+   The RC ramps gave slow, unclean edges, and in one run the CX and CR selects pulsed
+   during phi1. Every long delay now ends in a Schmitt trigger.
+
+Controller
+----------
+
+Icarus and casts
+   ``$isunknown`` of a concatenation returned 1 on known values in Icarus, so the
+   testbench uses an XOR reduction compared with ``1'bx``. An enum assigned from a
+   ternary needed an explicit cast, so that line is written as if and else.
