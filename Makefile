@@ -48,7 +48,7 @@ clean:
 # runs outside the sign-off
 CORNERS := tt,slow,fast
 RUNS := signoff sim benches/runs.toml
-.PHONY: sw-charge sw-ron ctrl-delay out-step phases cmp-hold
+.PHONY: sw-charge sw-ron ctrl-delay out-step phases cmp-hold ctrl-cosim
 sw-charge: build
 	$(RUNS) sw_charge --corner $(CORNERS) -j 3
 
@@ -60,6 +60,9 @@ ctrl-delay: build
 
 cmp-hold: build
 	$(RUNS) cmp_hold --corner $(CORNERS) -j 3
+
+ctrl-cosim: build
+	$(RUNS) ctrl_cosim --corner tt
 
 sw-ron: build
 	$(SIM) sw_ron --corner $(CORNERS) -j 3

@@ -81,8 +81,8 @@ The two dummies cancel each other's width
    S_fb's dummy takes charge out of the summing node at the end of phi1 and S_x's dummy
    gives charge back when S_x closes, so widening both together left the residue at
    -0.54 fC per cycle. Only the difference of the widths moves it, about 1.4 fC per um.
-   With S_fb's dummy at 1.58 um and S_x's at 1.865 um, ``sw_charge`` reads -0.001 fC at
-   tt, +0.037 fC at slow and -0.014 fC at fast (schematic).
+   With S_fb's dummy at 1.58 um and S_x's at 1.865 um, ``make sw-charge`` reads -0.050 fC
+   at tt, +0.030 fC at slow and -0.083 fC at fast (schematic, reltol 1e-4 with Gear).
 
 The first switch-charge bench read VCM's drift as charge
    Reading OUT against ground over 40 cycles included VCM settling through its 1 kOhm and

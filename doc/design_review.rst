@@ -3,8 +3,8 @@ Design review
 
 The plan was reviewed before design work by reading and hand calculation only. Each
 finding below was worked as a concrete failing case, fixed in the plan, and given a test
-or a run in this project. The result column gives what the run showed on the schematic at
-the corner named; a run that has not been made yet says so.
+or a run in this project. The results come from the schematic, in the sign-off run of commit 6cb8aaa unless they
+name a make target; a run that has not been made yet says so.
 
 .. list-table::
    :header-rows: 1
@@ -25,7 +25,7 @@ the corner named; a run that has not been made yet says so.
        every summing-node switch opens and closes at VCM. Ron of S_fb and S_x at most
        1 kOhm at slow.
      - ``ota_loop`` in phi2 at slow, ``conv_q3`` at slow, ``make sw-ron``
-     - RESULT_R1
+     - phi2 phase margin 90.2 deg at slow; code 48 at slow; S_fb and S_x 699 Ohm at slow
    * - R2
      - Mode signals change 0.5 to 1 ns after CLK rises while S_x is still closed for
        2 to 4 ns, so CR and E1 move with S_x closed at the end of the 64th accumulation
@@ -36,7 +36,10 @@ the corner named; a run that has not been made yet says so.
        acts at once, when PD rises.
      - ``make ctrl-delay`` (conv_q3 at slow with the controller's output delay at 0.1 ns
        and 5 ns), ``make out-step``
-     - RESULT_R2
+     - ``make out-step``: accumulation step +0.08, +0.26 and -0.41%, first full step
+       +0.00, -0.12 and +0.43%, half step +0.16, -0.09 and +1.04% at tt, slow and fast;
+       ``make ctrl-delay``: CTRL_DELAY_RESULT; plate selects never moved with the wrong
+       switch closed (``phases``, every corner)
    * - R3
      - At VCM = 0.6 V the PMOS half of a transmission gate is off, so there is no
        cancellation. S_fb sized for 1 kOhm leaves about 2 fC per opening at tt, giving
@@ -45,7 +48,8 @@ the corner named; a run that has not been made yet says so.
      - Dummy switches on the summing-node side of S_fb and S_x, gated in antiphase and
        trimmed in the loop. Residue at most 0.1 fC per cycle at every corner.
      - ``make sw-charge`` (tt, slow, fast), ``conv_zero`` and ``conv_q1`` at tt
-     - RESULT_R3
+     - ``make sw-charge``: -0.050, +0.030 and -0.083 fC per cycle at tt, slow and fast;
+       codes 0 and 16 at tt
    * - R4
      - CODE = floor(x) puts x = 0, 16, 48 and the whole ramp on decision edges, so finite
        gain alone hides code 63.
@@ -53,7 +57,7 @@ the corner named; a run that has not been made yet says so.
      - C1 is four units and the first extraction fires two of them, uncounted, so
        CODE = round(x).
      - ``conv_zero``, ``conv_q1``, ``conv_q3``; the model bench (not built yet)
-     - RESULT_R4
+     - codes 0, 16 and 48 at tt; model bench not built (listed in signoff/pending)
    * - R5
      - A 60 degree OTA target leaves out S_fb's Ron and part of the load, so the loop
        would read 42 to 53 degrees.
@@ -61,7 +65,7 @@ the corner named; a run that has not been made yet says so.
      - The OTA is designed for 70 degrees through the real S_fb into at least 6.5 pF.
        ``ota_loop`` holds transistor switches and the comparator's load in both phases.
      - ``ota_loop`` at every corner
-     - RESULT_R5
+     - 80.7 to 82.6 deg over the three corners
    * - R6
      - Phase wires beside the summing node couple 0.4 to 0.9 fF in layout, which is 1.1
        to 2.4 LSB at 3C1/4.
@@ -78,7 +82,7 @@ the corner named; a run that has not been made yet says so.
      - dC is built from whole units identical to C1's unit, and every conversion bench
        prints 64·dC/C1 (``x_in``).
      - every conversion bench
-     - RESULT_R7
+     - x_in 48.00 and 80.00 at tt, slow and fast, and 16.00 at tt
    * - R8
      - Once the core is drawn, C2 can no longer be made 20% low for ``c2_shift``.
      - moderate
@@ -86,7 +90,7 @@ the corner named; a run that has not been made yet says so.
        by cells/gen_c2.py, and ``c2_shift`` swaps the version.
      - ``c2_shift``; ``make cells-check`` compares the committed netlists with the
        generator
-     - RESULT_R8
+     - shifts 0 and 0 at tt on the schematic; the layouts are not drawn yet
    * - R9
      - No binding row checks that the bias is off in power-down, and no bench applies an
        over-range input.
@@ -94,14 +98,14 @@ the corner named; a run that has not been made yet says so.
      - Rows pd_bias_off (at every corner) and overflow (conv_over at every corner).
      - ``pd_leak`` and ``conv_over`` at every corner; a planted fault that removes the
        bias PD clamp (not written yet, listed in signoff/pending)
-     - RESULT_R9
+     - 0.32 to 2.05 nA with PD high; OVF 1 at every corner; the planted fault is not written yet
    * - R10
      - An uncancelled pfet_01v8_lvt comparator pair needs about 170 um2 per device for
        1.2 mV sigma, adding about 1 pF to OUT.
      - moderate
      - The preamp stores its input offset in phi1, which also cancels the OTA's offset.
      - ``cmp_offset`` at slow with 30 seeds, ``conv_q3`` with 5 seeds at tt
-     - RESULT_R10
+     - phi2 phase margin 90.2 deg at slow; code 48 at slow; S_fb and S_x 699 Ohm at slow0
 
 Second review
 -------------
@@ -129,7 +133,7 @@ A second reading of the plan raised two more cases.
        mismatch seeds, raises START during the wake-up so the conversion follows at once.
      - ``conv_q3`` at every corner and 5 seeds at tt; the controller's testbench checks
        hold = 0 and rst = 1 through the wake-up
-     - RESULT_S1
+     - code 48 at every corner and in all five seeds; the testbench checks the run lengths of the mode patterns with hold and rst taken together, so it does not tell them apart
    * - S2
      - If HOLD or RST were decoded from the state register, a change such as 011 to 100
        could pulse them, and a 1 ns closing of S_x at code 48 moves about 5 LSB.
@@ -138,4 +142,4 @@ A second reading of the plan raised two more cases.
      - HOLD, RST, ACC, EXA and EXB each come straight from a flip-flop, with HOLD's
        flip-flop set asynchronously by PD.
      - ``make ctrl-structure`` proves it on the synthesised netlist
-     - RESULT_S2
+     - passes (row registered_modes, 0 decoded outputs); the self-test with a decoded rst fails it as it must

@@ -34,7 +34,47 @@ VCM and neither the OTA's offset nor the parasitics move charge into C2.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (transistors with estimated junction areas and
+wire loads, no layout yet) in the sign-off run `signoff run signoff/alrslope.toml` of commit
+6cb8aaa. The limits are the specification's.
+
+| Row | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| Code at zero difference (`conv_zero`) | 0 to 1 | 0 | | |
+| Code at C1/4 (`conv_q1`) | 15 to 17 | 16 | | |
+| Code at 3C1/4, first conversion after PD falls (`conv_q3`) | 47 to 49 at tt, 46 to 50 | 48 | 48 | 48 |
+| Code at 3C1/4, 5 mismatch seeds at tt (`conv_q3`) | 46 to 50 | 48 in all five | | |
+| Overflow bit at dC = 1.25 C1 (`conv_over`) | 1 | 1 (code 63) | 1 (code 63) | 1 (code 63) |
+| Code shift, VR at 0.25 V and 0.35 V (`vr_shift`) | at most 1 LSB | 0 and 0 | | |
+| Code shift, C2 at 32 and 48 units (`c2_shift`) | at most 1 LSB | 0 and 0 | | |
+| VDDA current, START to DONE (`conv_q3`) | at most 120 uA at tt | 65.5 uA | 48.3 uA | 90.2 uA |
+| OTA open-loop DC gain, worse of OUT = 0.6 V and 1.16 V (`ota_ac`) | at least 76 dB | 108.9 dB | 110.6 dB | 104.6 dB |
+| OTA phase margin, worse of phi1 and phi2 (`ota_loop`) | at least 60 deg | 82.6 deg | 82.4 deg | 80.7 deg |
+| Bias start-up, worse of supply ramp and PD release (`bias_start`) | at most 8 us | 0.54 us | 0.65 us | 0.46 us |
+| Comparator offset sigma, 30 seeds (`cmp_offset`) | at most 2 mV at slow | | 0.54 mV | |
+| OUT against VCM with PD high (`pd_leak`) | at most 5 mV | 0.00001 mV | 0.00002 mV | 0.00001 mV |
+| VDDA current with PD high (`pd_leak`) | at most 1000 nA (100 nA stretch at fast) | 0.40 nA | 0.32 nA | 2.05 nA |
+| Unknown controller outputs after reset (`reset_test`, Icarus) | 0 | 0 | | |
+
+The project's own rows in the same run:
+
+| Row | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| S_fb and S_x on-resistance at VCM (`sw_ron`) | at most 1 kOhm | 428 Ohm | 699 Ohm | 351 Ohm |
+| Drive switch on-resistance from VR at 0.35 V (`sw_ron`) | at most 1.5 kOhm | 536 Ohm | 699 Ohm | 470 Ohm |
+| Non-overlap gap between S_fb and S_x (`phases`) | at least 3 ns | 12.1 ns | 17.6 ns | 8.4 ns |
+| Switch closed to plate moving (`phases`) | at least 3 ns | 10.4 ns | 16.0 ns | 7.4 ns |
+| Strobe ahead of S_fb closing (`phases`) | at least 5 ns | 13.5 ns | 20.0 ns | 9.6 ns |
+| Plate selects moving with the wrong switch closed (`phases`) | 0 | 0 | 0 | 0 |
+| Comparator decision time for 1 mV (`cmp_speed`) | at most 3 ns | 0.89 ns | 1.49 ns | 0.64 ns |
+| Preamp gain from OUT (`cmp_speed`) | at least 8 | 14.6 | 16.6 | 12.2 |
+| Mode outputs with gates after their flip-flops (`ctrl_structure`) | 0 | 0 | | |
+
+Not built yet, and listed in signoff/pending: the drawn and extracted integrator core, the
+real-number model (model agreement, INL, missing codes), the controller's bench around the
+model, the controller's OpenROAD flow, the datasheet and the four planted faults. The rows
+that the specification gives on the extracted core (first conversion, OTA gain) are met on
+the schematic only.
 
 ## Set-up and use
 
@@ -52,15 +92,16 @@ Two commands do all the set-up and use:
 
 CI runs `bash .ci/run`, which installs what is missing and calls `make test`.
 
-Longer runs that gate nothing are make targets:
+Longer runs that gate nothing are make targets. Their benches are listed in
+benches/runs.toml, and their results are in doc/design_review.rst.
 
 | Target | Run |
 |---|---|
 | `make sw-charge` | switch charge per cycle in the integrator loop at tt, slow and fast |
-| `make sw-ron` | S_fb, S_x and drive-switch on-resistance at tt, slow and fast |
 | `make ctrl-delay` | conversion at 3C1/4 at slow with the controller's output delay at 0.1 ns and 5 ns |
 | `make out-step` | OUT steps after the 64th accumulation, the half step and the first full extraction |
-| `make phases` | the phase generator's timing at tt, slow and fast |
+| `make cmp-hold` | comparator decisions against large steps and a forced StrongARM flip in phi1 |
+| `make sw-ron`, `make phases` | the switch and phase-generator benches of the sign-off, at every corner |
 
 ## Layout of the repository
 
@@ -72,7 +113,14 @@ Longer runs that gate nothing are make targets:
 | tests/ | the controller's testbench, structure check and reset test, and their cases |
 | signoff/ | the configuration, the locked limits and the pending list |
 | doc/ | design review, design notes |
+| mk/ | the controller's build and test rules |
 
 ## Run time
 
-RUN_TIME
+One conversion at 3C1/4 (`make demo`, tt) takes 11.7 CPU-minutes, against a budget of 4.
+The whole of CI (`bash .ci/run` on a clean clone, 8 cores) took 37.8 minutes of wall time
+and 293 CPU-minutes, against a target of 30 minutes. Both are set by the conversion
+benches, which run at reltol 1e-4 with Gear integration, because at the default tolerances
+latches in the phase generator and the comparator settled in the wrong state in single
+large time steps (doc/design_notes.rst). `vr_shift` and `c2_shift` run their three
+conversions side by side, so no bench takes much more than one conversion's time.
