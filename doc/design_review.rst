@@ -38,7 +38,7 @@ name a make target; a run that has not been made yet says so.
        and 5 ns), ``make out-step``
      - ``make out-step``: accumulation step +0.08, +0.26 and -0.41%, first full step
        +0.00, -0.12 and +0.43%, half step +0.16, -0.09 and +1.04% at tt, slow and fast;
-       ``make ctrl-delay``: CTRL_DELAY_RESULT; plate selects never moved with the wrong
+       ``make ctrl-delay``: code 48 with both delays at slow; plate selects never moved with the wrong
        switch closed (``phases``, every corner)
    * - R3
      - At VCM = 0.6 V the PMOS half of a transmission gate is off, so there is no

@@ -101,6 +101,7 @@ benches/runs.toml, and their results are in doc/design_review.rst.
 | `make ctrl-delay` | conversion at 3C1/4 at slow with the controller's output delay at 0.1 ns and 5 ns |
 | `make out-step` | OUT steps after the 64th accumulation, the half step and the first full extraction |
 | `make cmp-hold` | comparator decisions against large steps and a forced StrongARM flip in phi1 |
+| `make ctrl-cosim` | the controller alone inside ngspice, with a comparator stand-in on the bench side |
 | `make sw-ron`, `make phases` | the switch and phase-generator benches of the sign-off, at every corner |
 
 ## Layout of the repository
