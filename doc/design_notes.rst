@@ -54,8 +54,10 @@ Default tolerances were too loose for the integrator's charge
    At 3C1/4 and tt, trapezoidal integration gave code 49 at the default reltol, 47 at
    reltol 1e-4 (7.3 CPU-minutes) and 47 at reltol 1e-5 (12.3 CPU-minutes), and one run at
    reltol 3e-4 ended at code 31 (see the comparator entry below). Gear integration at
-   the default reltol gave 47 in 3.2 CPU-minutes, so every conversion bench uses
-   ``method=gear`` (benches/include/sources.inc).
+   the default reltol gave 47 in 3.2 CPU-minutes. These were plain ngspice runs of the
+   sign-off's deck, without its compatibility settings. Under those settings Gear at the
+   default reltol still let latches flip (next entries), so the conversion benches run
+   Gear at reltol 1e-4 (benches/include/sources.inc).
 
 A single C2 bench with three converters was too slow
    Three converters with their controllers in one d_cosim instance ran for more than
