@@ -42,22 +42,22 @@ def inline(path, root, depth=0):
     return "\n".join(lines)
 
 
+def replace_once(text, pattern, value, what):
+    """Replace what follows the pattern's group on exactly one line."""
+    changed, count = re.compile(pattern, re.MULTILINE).subn(lambda m: m.group(1) + value, text)
+    if count != 1:
+        raise BenchError(f"expected one {what}, found {count}")
+    return changed
+
+
 def swap_top(text, top):
     """Put the analog top of one C2 version into the macro instance."""
-    pattern = re.compile(r"^(xdut\s.*\s)alr_analog\s*$", re.MULTILINE)
-    swapped, count = pattern.subn(lambda m: m.group(1) + top, text)
-    if count != 1:
-        raise BenchError(f"expected one xdut instance of alr_analog, found {count}")
-    return swapped
+    return replace_once(text, r"^(xdut\s.*\s)alr_analog\s*$", top, "xdut instance of alr_analog")
 
 
 def set_vr(text, volts):
     """Give the deck's reference source another voltage."""
-    pattern = re.compile(r"^(\.param\s+vr_volts=)\S+", re.MULTILINE)
-    changed, count = pattern.subn(lambda m: m.group(1) + volts, text)
-    if count != 1:
-        raise BenchError(f"expected one '.param vr_volts=' line, found {count}")
-    return changed
+    return replace_once(text, r"^(\.param\s+vr_volts=)\S+", volts, "'.param vr_volts=' line")
 
 
 def variant(text, kind, value):

@@ -5,8 +5,8 @@
 xota vdda vssa vcm sum out ibo pd pdb alr_ota
 
 * summing-node switches
-* The wider dummy on S_x sets the per-cycle residue near zero, see alr_sumsw.
-xsfb sum out sfb sfbb vdda vssa alr_sumsw
+* The two dummy widths are trimmed against each other, see alr_sumsw.
+xsfb sum out sfb sfbb vdda vssa alr_sumsw wd=1.58
 xsx sum y sx sxb vdda vssa alr_sumsw wd=1.865
 
 * power-down hold
