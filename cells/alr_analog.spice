@@ -7,6 +7,12 @@ xphases vdda vssa clk pd hold rst acc exa exb sfb sfbb sx sxb shold sholdb dcx d
 xint vdda vssa vcm vr cs y out cx cr ibo sfb sfbb sx sxb shold sholdb dcx dcxb dcr dcrb
 + dea deab deb debb pdo pdob alr_integrator
 xcmp vdda vssa out vcm cmp az azb strobe ibc pdo pdob alr_comparator
+
+* wire load estimates between the drawn core, the C2 array and the comparator
+* The summing node also runs to the CS pin, and OUT to the comparator's input.
+cwsum cs vssa 10f
+cwy y vssa 8f
+cwout out vssa 20f
 .ends
 
 * macro with its 40-unit C2

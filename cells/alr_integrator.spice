@@ -6,8 +6,8 @@ xota vdda vssa vcm sum out ibo pd pdb alr_ota
 
 * summing-node switches
 * The two dummy widths are trimmed against each other, see alr_sumsw.
-xsfb sum out sfb sfbb vdda vssa alr_sumsw wd=1.58
-xsx sum y sx sxb vdda vssa alr_sumsw wd=1.865
+xsfb sum out sfb sfbb vdda vssa alr_sumsw wd=3.0
+xsx sum y sx sxb vdda vssa alr_sumsw wd=3.3
 
 * power-down hold
 * Both sit at VCM whenever they switch, so small NMOS-sized gates are enough.
@@ -21,11 +21,4 @@ xdcr cr vr vssa dcr dcrb alr_drive
 xde1a e1a vr vssa dea deab alr_drive
 xde1b e1b vr vssa deb debb alr_drive
 
-* wire load estimates
-* The summing node and Y run about 60 um each to the switches and arrays; OUT also reaches the comparator.
-cwsum sum vssa 15f
-cwy y vssa 12f
-cwout out vssa 25f
-cwe1a e1a vssa 8f
-cwe1b e1b vssa 8f
 .ends
