@@ -14,11 +14,11 @@ xmpb1 vbn ibias vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.5
 xmnb1 vbn vbn vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sink unit
 xmpb2 vcn ibias vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half unit, bias only
 xmnb2 vcn vcn vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ low W/L sets VDS of the sinks
-xmnb3 vcp vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half unit, bias only
+xmnb3 vcp vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter unit, bias only
 xmpb3 vcp vcp vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ low W/L sets VSD of the top mirror
 
 * input pair, lvt for headroom at 1.62 V and -20 C
-xmp1 fl inn tail vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 64 um2 keeps the offset near 4 mV sigma
+xmp1 fl inn tail vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 16 um2 keeps the offset near 4 mV sigma
 xmp2 fr inp tail vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * folding sinks, 3 units a side
