@@ -9,10 +9,10 @@ phase generator timing, current and mode-change glitches
 * Next-stage loads
 * A summing-node switch with its half-size dummies, gated in antiphase
 .subckt phases_sumsw_load on onb vdda vssa vcm
-xmn vcm on vcm vssa sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmn vcm on vcm vssa sky130_fd_pr__nfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmp vcm onb vcm vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdn1 vcm onb vcm vssa sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
-xdn2 vcm onb vcm vssa sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xdn1 vcm onb vcm vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.25 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xdn2 vcm onb vcm vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.25 ad=0.44 as=0.44 pd=3.58 ps=3.58
 xdp1 vcm on vcm vdda sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xdp2 vcm on vcm vdda sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.15 as=0.15 pd=1.58 ps=1.58
 .ends
@@ -84,6 +84,17 @@ xlaz_a az_a vbody vcm phases_az_load
 xlazb_a azb_a vbody vcm phases_az_load
 cstrobe_a strobe_a 0 20f
 cpdo_a pdo_a 0 100f
+
+* Comparator on copy a, 1 mV steps of alternating sign in every phi2
+* A 2 uA source stands in for the bias block, which stays off until pd falls.
+ibias_a 0 ibias_a pwl(0 0 2.75u 0 2.752u 2u)
+vsign sign 0 pulse(-1 1 0.5u 1n 1n 1u 2u)
+vphi2 phi2 0 pulse(0 1 0.77u 2n 2n 500n 1u)
+bin in_src 0 v=0.6 + 1m*v(sign)*v(phi2)
+rin in_src in_a 1k
+cin in_a 0 4p
+xcmp_a vdda_a 0 in_a vcm cmp_a az_a azb_a strobe_a ibias_a pdo_a pdob_a alr_comparator
+ccmp_a cmp_a 0 10f
 cpdob_a pdob_a 0 100f
 
 * Copy b
@@ -111,10 +122,11 @@ cpdob_b pdob_b 0 100f
 * Use Gear integration because trapezoidal ringing on the select nodes
 * would read as plate movement.
 .options method=gear
+.include cells/alr_comparator.spice
 
 .control
 set num_threads=1
-save clk_a pd_a sfb_a sx_a strobe_a dcx_a dcxb_a dcr_a dcrb_a dea_a deab_a deb_a debb_a
+save clk_a pd_a sfb_a sx_a strobe_a cmp_a xcmp_a.xlat.winb dcx_a dcxb_a dcr_a dcrb_a dea_a deab_a deb_a debb_a
 + sfb_b sx_b dcx_b dcxb_b dcr_b dcrb_b dea_b deab_b deb_b debb_b pd_b
 + vdda_a i(vdda_a)
 tran 0.1n 24.5u 0 1n
@@ -138,6 +150,14 @@ if gap_rise_ns < gap_ns
 end
 let strobe_lead_ns = (sfb_rise - strobe_rise) * 1e9
 let sx_fall_ns = (sx_fall - clk_rise) * 1e9
+
+* S_x opening against the comparator's decision in the same cycle
+meas tran cmp_move when v(cmp_a)=$&mid cross=1 td=11.20u
+let decision_ns = (cmp_move - strobe_rise) * 1e9
+let sx_after_strobe_ns = (sx_fall - strobe_rise) * 1e9
+let sx_margin_ns = sx_after_strobe_ns - decision_ns
+meas tran window_close when v(xcmp_a.xlat.winb)=$&mid rise=1 td=11.20u
+let sx_after_window_ns = (sx_fall - window_close) * 1e9
 
 * Plate leads of both copies, accumulation at cycle 10 and extraction at 15
 let plate_lead_ns = 1000
@@ -229,6 +249,8 @@ print gap_ns
 print plate_lead_ns
 print strobe_lead_ns
 print sx_fall_ns
+print decision_ns sx_after_strobe_ns
+print sx_margin_ns sx_after_window_ns
 print idd_ua
 print pd_na
 print glitch_moves

@@ -42,25 +42,16 @@ xmpb top b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps
 xmpc y c top vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ in series with xmpa or xmpb
 .ends
 
-* Schmitt trigger, inverting
-* It receives the RC ramps, so that a slow ramp gives one clean edge.
-.subckt alr_phases_schmitt y a vdd vss
-xmn1 y a nfb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
-xmn2 nfb a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
-xmn3 nfb y vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum feedback, sets the upper threshold
-xmp1 y a pfb vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the inverter's PMOS
-xmp2 pfb a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the inverter's PMOS
-xmp3 pfb y vss vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ feedback, sets the lower threshold
-.ends
-
 * RC delay, inverting
 * The delay comes from a res_high_po into a MIM capacitor. Its timing only
-* has lower bounds, so the MIM's corner spread is acceptable here.
+* has lower bounds, so the MIM's corner spread is acceptable here. The ramp
+* (about 8 ns) passes two inverters, which square it. A Schmitt trigger here
+* regenerated in a few ps and cost ngspice about 350 Newton iterations an edge.
 .subckt alr_phases_delay a y vdd vss rl=20 cw=5
 xdrive ramp_in a vdd vss alr_phases_inv
 xr ramp_in ramp vss sky130_fd_pr__res_high_po w=0.35 l={rl}
 xc ramp vss sky130_fd_pr__cap_mim_m3_1 w={cw} l={cw}
-xtrip sharp ramp vdd vss alr_phases_schmitt
+xtrip sharp ramp vdd vss alr_phases_inv
 xout y sharp vdd vss alr_phases_inv
 .ends
 
@@ -117,15 +108,15 @@ xckb ckb clk pdi vdda vssa alr_phases_nor2 wn=0.84
 xck ck ckb vdda vssa alr_phases_inv
 
 * Delay the clock ahead of phi2's fall
-xckd ckb ckd vdda vssa alr_phases_clkdelay rl=32
+xckd ckb ckd vdda vssa alr_phases_clkdelay rl=100
 
 * Generate the non-overlapping phases
 xn1 n1 ckb n2d vdda vssa alr_phases_nor2
 xn2 n2 ckd n1d vdda vssa alr_phases_nor2
 xn1b n1b n1 vdda vssa alr_phases_inv
 xn2b n2b n2 vdda vssa alr_phases_inv
-xn1d n1b n1d vdda vssa alr_phases_delay rl=85 cw=7
-xn2d n2b n2d vdda vssa alr_phases_delay rl=85 cw=7
+xn1d n1b n1d vdda vssa alr_phases_delay rl=150 cw=7
+xn2d n2b n2d vdda vssa alr_phases_delay rl=150 cw=7
 
 * Hold the plate phase from phi2 delayed to phi1 delayed
 xpps ppb n2d pp vdda vssa alr_phases_nor2
