@@ -6,13 +6,19 @@ CONFIG := signoff/alrslope.toml
 SIM := signoff sim $(CONFIG)
 RUNS := build/runs
 
-.PHONY: all build cells-check demo test unit script-test signoff pending clean
+.PHONY: all build cells-check layout demo test unit script-test signoff pending clean
 
 all: build
 
 -include mk/ctrl.mk
 
-build: ctrl cells-check
+build: ctrl cells-check layout
+
+# draw the integrator core and the C2 arrays
+PYTHON_EXE ?= python3
+layout:
+	@mkdir -p build/layout
+	$(PYTHON_EXE) layout/alr_core.py build/layout
 
 # check the generated C2 netlists against their generator
 cells-check:
@@ -32,8 +38,10 @@ unit: build script-test ctrl-test ctrl-structure reset-test ctrl-selftest
 # tests of the project's own measurement scripts
 script-test:
 	$(PYTHON) tests/test_shift.py
+	$(PYTHON) tests/test_coupling.py
 
 signoff: build
+	signoff run signoff/alrslope_core.toml
 	signoff run $(CONFIG)
 
 pending:
@@ -48,7 +56,7 @@ clean:
 # runs outside the sign-off
 CORNERS := tt,slow,fast
 RUNS := signoff sim benches/runs.toml
-.PHONY: sw-charge sw-ron ctrl-delay out-step phases cmp-hold ctrl-cosim
+.PHONY: sw-charge sw-ron ctrl-delay out-step phases cmp-hold ctrl-cosim crossings
 sw-charge: build
 	$(RUNS) sw_charge --corner $(CORNERS) -j 3
 
@@ -69,3 +77,11 @@ sw-ron: build
 
 phases: build
 	$(SIM) phases --corner $(CORNERS) -j 3
+
+# block benches at the crossings of the specification's ranges
+CROSSINGS := ss_hot,ff_cold,ff_hot_low,ss_rc_low,ff_rc_high
+CROSSING_BENCHES := bias_start ota_ac ota_loop sw_ron sw_leak phases cmp_speed
+crossings: build
+	@for bench in $(CROSSING_BENCHES); do \
+	  signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) -j 5 || exit 1; \
+	done

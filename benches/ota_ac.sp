@@ -1,5 +1,9 @@
-open-loop gain of the OTA
+open-loop gain of the OTA through the integrator core's ports
+.include cells/alr_bias.spice
+.include cells/alr_preamp.spice
+.include cells/alr_latch.spice
 .include cells/alr_comparator.spice
+.include cells/alr_integrator.spice
 
 * supplies and references
 vdda vdda 0 {vdd}
@@ -14,6 +18,11 @@ rcm vcmsrc vcm 1k
 ccm vcm 0 10n
 vstrobesrc strobesrc 0 0
 rstrobe strobesrc strobe 50
+vvr vr 0 0.3
+
+* every switch of the core open, drive plates at VSSA
+vlow low 0 0
+vhigh high 0 {vdd}
 
 * comparator held in its compare state
 vazsrc azsrc 0 0
@@ -22,31 +31,38 @@ vazbsrc azbsrc 0 {vdd}
 razb azbsrc azb 50
 
 * OTA held at OUT = 0.6 V and at 1.16 V, loaded by 4 pF and the comparator
-* The 1 TH inductor closes the loop at DC only, and 1 F holds the - input at AC ground.
+* The core's vcm port is the OTA's + input and sum its - input. The 1 TH inductor
+* closes the loop at DC only, and 1 F holds sum at AC ground. Y rests at VCM.
 xbias1 vdda 0 pd pdb ibo1 ibc1 alr_bias
-xota1 vdda 0 inp inn1 out1 ibo1 pd pdb alr_ota
-lservo1 out1 inn1 1e12
-cservo1 inn1 0 1
+xcore1 vdda 0 inp vr sum1 vcm out1 cx1 cr1 ibo1 low high low high low high
++ low high low high low high low high pd pdb alr_integrator
+lservo1 out1 sum1 1e12
+cservo1 sum1 0 1
 cload1 out1 0 4p
 xcmp1 vdda 0 out1 vcm cmp1 az azb strobe ibc1 pd pdb alr_comparator
 ccmpout1 cmp1 0 10f
+ccx1 cx1 0 3p
+ccr1 cr1 0 3p
 
 xbias2 vdda 0 pd pdb ibo2 ibc2 alr_bias
-xota2 vdda 0 inp inn2 out2 ibo2 pd pdb alr_ota
+xcore2 vdda 0 inp vr sum2 vcm out2 cx2 cr2 ibo2 low high low high low high
++ low high low high low high low high pd pdb alr_integrator
 vshift2 out2 shift2 0.56
-lservo2 shift2 inn2 1e12
-cservo2 inn2 0 1
+lservo2 shift2 sum2 1e12
+cservo2 sum2 0 1
 cload2 out2 0 4p
 xcmp2 vdda 0 out2 vcm cmp2 az azb strobe ibc2 pd pdb alr_comparator
 ccmpout2 cmp2 0 10f
+ccx2 cx2 0 3p
+ccr2 cr2 0 3p
 
 .control
 set num_threads=1
-save v(out1) v(out2) v(inp) v(inn1)
+save v(out1) v(out2) v(inp) v(sum1)
 op
 let out_low = v(out1)
 let out_high = v(out2)
-let offset_mv = (v(inp) - v(inn1))*1000
+let offset_mv = (v(inp) - v(sum1))*1000
 print out_low out_high offset_mv
 ac dec 20 0.1 1g
 
@@ -57,8 +73,6 @@ meas ac gain_low_db find a1 at=1
 meas ac gain_high_db find a2 at=1
 meas ac ugf_low when a1=0
 meas ac ugf_high when a2=0
-let ph1 = 180/pi*cph(v(out1)/v(inp))
-meas ac phase_low find ph1 at=ugf_low
 let ugf_mhz = ugf_low/1e6
 let ugf_high_mhz = ugf_high/1e6
 

@@ -8,6 +8,12 @@ ccr cr cs 2p
 ccxg cx 0 1p
 ccrg cr 0 1p
 
+* reference units, both plates grounded, for the input's ratio
+* C1 and C2 sit inside the extracted core, where their devices are renumbered, so
+* 64·dC/C1 is printed against units identical to theirs.
+xc1ref 0 0 sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
+xc2ref 0 0 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+
 * macro: analog top and controller
 xdut vdda 0 clk pd cx cr cs vr vcm hold rst acc exa exb cmp alr_analog
 xctl clk pd start cmp hold rst acc exa exb code5 code4 code3 code2 code1 code0 ovf done vddd 0

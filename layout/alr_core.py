@@ -1,0 +1,1419 @@
+#!/usr/bin/env python3
+"""alrslope integrator core layout"""
+import itertools
+import pathlib
+import sys
+
+import klayout.db as db
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "polyres": (66, 13), "licon": (66, 44), "li": (67, 20), "mcon": (67, 44),
+    "met1": (68, 20), "via": (68, 44), "met2": (69, 20), "via2": (69, 44),
+    "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "via4": (71, 44),
+    "met5": (72, 20), "rpm": (86, 20), "capm": (89, 44), "nsdm": (93, 44),
+    "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44),
+}
+LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5),
+          "met4": (71, 5), "met5": (72, 5)}
+
+# cut size, spacing and a margin that meets both enclosures
+CUTS = {
+    "licon": (0.17, 0.17, 0.08),
+    "mcon": (0.17, 0.19, 0.06),
+    "via": (0.15, 0.17, 0.085),
+    "via2": (0.20, 0.20, 0.085),
+    "via3": (0.20, 0.20, 0.09),
+    "via4": (0.80, 0.80, 0.31),
+}
+METALS = ["li", "met1", "met2", "met3", "met4", "met5"]
+CUT_ABOVE = {"li": "mcon", "met1": "via", "met2": "via2", "met3": "via3", "met4": "via4"}
+
+# S_fb and S_x dummy widths in um, trimmed against each other (benches/sw_charge.sp)
+# Keep them equal to the wd values in cells/alr_integrator.spice, or LVS fails.
+DUMMY_FEEDBACK = 3.0
+DUMMY_TRANSFER = 3.3
+
+MIM_PLATE = 0.14     # met3 beyond capm
+MIM_VIA_GAP = 0.14   # via3 to capm edge, inside and outside
+C2_UNIT = 11.03
+C2_GAP = 0.84
+C1_UNIT = 5.44
+C1_GAP = 1.80
+
+STRIP = 0.29         # source or drain strip between gates
+TRACK = 0.32         # met1 or met2 track that lands a via1
+PATCH = 0.38         # met2 and met3 square around a via2
+
+
+def nm(value):
+    return int(round(value * 1000))
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def box(cell, layer, x1, y1, x2, y2):
+    index = cell.layout().layer(*LAYERS[layer])
+    shape = db.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2)))
+    cell.shapes(index).insert(shape)
+    return db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+
+
+def rect(cell, layer, xs, ys):
+    return box(cell, layer, xs[0], ys[0], xs[1], ys[1])
+
+
+def region(cell, layer, shapes):
+    cell.shapes(cell.layout().layer(*LAYERS[layer])).insert(shapes)
+
+
+def label(cell, layer, text, x, y):
+    index = cell.layout().layer(*LABELS[layer])
+    cell.shapes(index).insert(db.Text(text, db.Trans(nm(x), nm(y))))
+
+
+def cuts(cell, name, x1, y1, x2, y2, margin=None, space=None):
+    size, gap, default = CUTS[name]
+    margin = default if margin is None else margin
+    gap = gap if space is None else space
+    x1, x2 = sorted((x1, x2))
+    y1, y2 = sorted((y1, y2))
+    margins = margin if isinstance(margin, tuple) else (margin, margin)
+    size_nm, gap_nm = nm(size), nm(gap)
+    placed = []
+    for (low, high), edge in zip(((x1, x2), (y1, y2)), margins):
+        span = nm(high - low) - 2 * nm(edge)
+        count = (span + gap_nm) // (size_nm + gap_nm)
+        if count < 1:
+            raise ValueError(f"no {name} fits in {x1:.3f},{y1:.3f} {x2:.3f},{y2:.3f}")
+        left = span - count * size_nm - (count - 1) * gap_nm
+        start = nm(low) + nm(edge) + (left // 10) * 5
+        placed.append([start + k * (size_nm + gap_nm) for k in range(count)])
+    index = cell.layout().layer(*LAYERS[name])
+    for x in placed[0]:
+        for y in placed[1]:
+            cell.shapes(index).insert(db.Box(x, y, x + size_nm, y + size_nm))
+    return len(placed[0]) * len(placed[1])
+
+
+def via_stack(cell, bottom, top, x1, y1, x2, y2):
+    layers = METALS[METALS.index(bottom):METALS.index(top) + 1]
+    for layer in layers:
+        box(cell, layer, x1, y1, x2, y2)
+    for layer in layers[:-1]:
+        cuts(cell, CUT_ABOVE[layer], x1, y1, x2, y2)
+    return db.DBox(x1, y1, x2, y2)
+
+
+def via1(cell, x, y1, y2, half=0.13, upper=0.13):
+    """Via1 column centred at x from y1 to y2; upper is the met2 half width, None for no met2."""
+    box(cell, "met1", x - half, y1, x + half, y2)
+    if upper:
+        box(cell, "met2", x - upper, y1, x + upper, y2)
+    cuts(cell, "via", x - half, y1, x + half, y2, margin=(0.055, 0.085))
+
+
+def via2(cell, x, y):
+    half = PATCH / 2
+    box(cell, "met2", x - half, y - half, x + half, y + half)
+    box(cell, "met3", x - half, y - half, x + half, y + half)
+    cuts(cell, "via2", x - half, y - half, x + half, y + half)
+
+
+def tap_strip(cell, kind, x1, y1, x2, y2, contacts=True):
+    box(cell, "tap", x1, y1, x2, y2)
+    box(cell, "nsdm" if kind == "n" else "psdm", x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
+    cuts(cell, "licon", x1, y1, x2, y2, margin=0.12)
+    box(cell, "li", x1, y1, x2, y2)
+    if contacts:
+        cuts(cell, "mcon", x1, y1, x2, y2)
+
+
+def tap_ring(cell, kind, inner, width=0.41):
+    """Draw a substrate ("p") or well ("n") tie ring whose inner edge is inner."""
+    outer = inner.enlarged(width, width)
+    sides = [
+        (outer.left, outer.bottom, outer.right, inner.bottom),
+        (outer.left, inner.top, outer.right, outer.top),
+        (outer.left, inner.bottom, inner.left, inner.top),
+        (inner.right, inner.bottom, outer.right, inner.top),
+    ]
+    ring = db.Region(db.Box(nm(outer.left), nm(outer.bottom), nm(outer.right), nm(outer.top)))
+    ring -= db.Region(db.Box(nm(inner.left), nm(inner.bottom), nm(inner.right), nm(inner.top)))
+    for layer in ("tap", "li", "met1"):
+        region(cell, layer, ring)
+    region(cell, "psdm" if kind == "p" else "nsdm", ring.sized(nm(0.125)))
+    for side in sides:
+        cuts(cell, "licon", *side, margin=0.12)
+        cuts(cell, "mcon", *side, margin=0.12)
+    if kind == "n":
+        box(cell, "nwell", outer.left - 0.18, outer.bottom - 0.18, outer.right + 0.18, outer.top + 0.18)
+    return outer
+
+
+def res_high_po(cell, w, l, x, y):
+    """Draw a vertical sky130_fd_pr__res_high_po whose body starts at x, y.
+
+    The heads are 2.08 um of poly past the body, which holds the kit's 2.0 um
+    contact slot with 0.08 um of poly at its end; the body marker stops at the slot.
+    Keep other p+ implant 0.38 um from the returned bounds, or merge it (psdm.1).
+    """
+    head = 2.08
+    box(cell, "poly", x, y - head, x + w, y + l + head)
+    box(cell, "polyres", x, y, x + w, y + l)
+    middle = x + w / 2
+    half = max(w / 2 + 0.2, 0.635)
+    box(cell, "rpm", middle - half, y - head - 0.2, middle + half, y + l + head + 0.2)
+    box(cell, "psdm", middle - half, y - head - 0.2, middle + half, y + l + head + 0.2)
+    box(cell, "npc", x - 0.095, y - head - 0.095, x + w + 0.095, y + l + head + 0.095)
+
+    # contact slots, 0.19 um wide on a 0.71 um pitch
+    slots = max(1, int((nm(w) - 160 + 520) // 710))
+    first = middle - (slots * 0.19 + (slots - 1) * 0.52) / 2
+    terminals = []
+    for low in (y - 2.0, y + l):
+        for index in range(slots):
+            left = first + index * 0.71
+            box(cell, "licon", left, low, left + 0.19, low + 2.0)
+        pad = (first - 0.08, low - 0.08, first + slots * 0.71 - 0.52 + 0.08, low + 2.08)
+        box(cell, "li", *pad)
+        cuts(cell, "mcon", *pad, margin=0.09)
+        terminals.append(box(cell, "met1", *pad))
+    bounds = db.DBox(middle - half, y - head - 0.2, middle + half, y + l + head + 0.2)
+    return {"ends": terminals, "bounds": bounds}
+
+
+def mim(cell, x, y, w, l, plate=True):
+    """Draw a sky130_fd_pr__cap_mim_m3_1 with capm at x, y: bottom plate on met3.
+
+    With plate, the top plate gets a full via3 array under met4; without, the caller contacts it.
+    """
+    box(cell, "met3", x - MIM_PLATE, y - MIM_PLATE, x + w + MIM_PLATE, y + l + MIM_PLATE)
+    capm = box(cell, "capm", x, y, x + w, y + l)
+    if plate:
+        cuts(cell, "via3", x, y, x + w, y + l, margin=MIM_VIA_GAP)
+        box(cell, "met4", x, y, x + w, y + l)
+    return capm
+
+
+def tie_top_plate(cell, capm, side):
+    """Tie a MIM's top plate to its met3 sheet through via3 outside capm on one side ("w", "e", "s", "n")."""
+    reach = MIM_VIA_GAP + 0.2 + 0.065
+    far = MIM_VIA_GAP + 0.2
+    if side in "we":
+        edge = capm.left if side == "w" else capm.right
+        step = -1 if side == "w" else 1
+        vias = (edge + step * MIM_VIA_GAP, capm.bottom, edge + step * far, capm.top)
+        metal = (edge, capm.bottom, edge + step * reach, capm.top)
+    else:
+        edge = capm.bottom if side == "s" else capm.top
+        step = -1 if side == "s" else 1
+        vias = (capm.left, edge + step * MIM_VIA_GAP, capm.right, edge + step * far)
+        metal = (capm.left, edge, capm.right, edge + step * reach)
+    cuts(cell, "via3", *vias, margin=(0.0, MIM_VIA_GAP) if side in "we" else (MIM_VIA_GAP, 0.0))
+    box(cell, "met4", *metal)
+
+
+def new_cell(name):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    return layout, layout.create_cell(name)
+
+
+
+BAR = (0.40, 0.75)      # gate bar and its contacts, from the source-side edge
+LEVEL = (1.25, 1.57)    # second gate line, from the source-side edge
+TAIL = (1.77, 2.17)     # pair source bus, from the source-side edge
+PITCH = 0.60
+TRUNK = 0.40
+
+
+def ordered(a, b):
+    return min(a, b), max(a, b)
+
+
+def row_width(gates):
+    return sum(length for _, length in gates) + (len(gates) + 1) * STRIP
+
+
+class Channel:
+    """Horizontal met2 tracks, one per net, stacked downward from top."""
+
+    def __init__(self, name, top, nets):
+        self.name = name
+        self.tracks = {net: (top - k * PITCH - TRACK, top - k * PITCH) for k, net in enumerate(nets)}
+        self.rank = {net: k for k, net in enumerate(nets)}
+        self.points = {net: [] for net in nets}
+        self.arrivals = []
+
+    def centre(self, net):
+        low, high = self.tracks[net]
+        return (low + high) / 2
+
+    def arrive(self, cell, x, net, start, side):
+        """Run a met1 stripe from y start to the net's track, side +1 coming from above."""
+        low, high = self.tracks[net]
+        end = low if side > 0 else high
+        rect(cell, "met1", (x - 0.115, x + 0.115), (start, end))
+        via1(cell, x, low, high)
+        self.points[net].append(x)
+        self.arrivals.append((x, net, side))
+
+    def check(self):
+        for (x1, net1, side1), (x2, net2, side2) in itertools.combinations(self.arrivals, 2):
+            if net1 == net2 or side1 == side2 or abs(x1 - x2) >= 0.5:
+                continue
+            upper, lower = (net1, net2) if side1 > 0 else (net2, net1)
+            if self.rank[upper] > self.rank[lower]:
+                raise ValueError(f"{self.name}: {upper} at {x1:.3f} crosses {lower} at {x2:.3f}")
+
+    def draw(self, cell, trunks):
+        self.check()
+        for net, (low, high) in self.tracks.items():
+            points = list(self.points[net])
+            if net in trunks:
+                points.append(trunks.land(net, self.centre(net)))
+            if not points:
+                continue
+            box(cell, "met2", min(points) - 0.2, low, max(points) + 0.2, high)
+
+
+class Trunks:
+    """Vertical met3 trunks, one x for each net."""
+
+    def __init__(self, places):
+        self.places = dict(places)
+        self.points = {net: [] for net in places}
+        self.extents = {net: [] for net in places}
+
+    def __contains__(self, net):
+        return net in self.places
+
+    def land(self, net, y):
+        self.points[net].append(y)
+        return self.places[net]
+
+    def reach(self, net, y):
+        self.extents[net].append(y)
+
+    def draw(self, cell, ends):
+        for net, x in self.places.items():
+            points = self.points[net]
+            if not points:
+                continue
+            reach = points + self.extents[net]
+            high = ends[net] if net in ends else max(reach) + PATCH / 2
+            box(cell, "met3", x - TRUNK / 2, min(reach) - PATCH / 2, x + TRUNK / 2, high)
+            for y in set(points):
+                via2(cell, x, y)
+
+
+class Row:
+    """MOSFETs whose diffusions share one source-side edge.
+
+    side +1 puts the source side (gate bar, source routing) above the
+    diffusion and the drain side below it. side -1 is the mirror image.
+    """
+
+    def __init__(self, cell, kind, edge, side, sources, levels=()):
+        self.cell, self.kind, self.edge, self.side = cell, kind, edge, side
+        self.sources = set(sources)
+        self.levels = set(levels)
+        self.strips = []
+        self.pads = {}
+        self.contacts = []
+
+    def near(self, a, b):
+        return ordered(self.edge + self.side * a, self.edge + self.side * b)
+
+    def add(self, x, h, strips, gates, lvt=False):
+        cell = self.cell
+        lengths = [length for _, length in gates]
+        starts = [x + k * STRIP + sum(lengths[:k]) for k in range(len(strips))]
+        total = row_width(gates)
+        far = self.edge - self.side * h
+        low, high = ordered(self.edge, far)
+
+        # draw diffusion, implant and threshold marker
+        box(cell, "diff", x, low, x + total, high)
+        implant = "psdm" if self.kind == "p" else "nsdm"
+        box(cell, implant, x - 0.125, low - 0.125, x + total + 0.125, high + 0.125)
+        if lvt:
+            box(cell, "lvtn", x - 0.18, low - 0.18, x + total + 0.18, high + 0.18)
+
+        # contact the strips
+        for start, net in zip(starts, strips):
+            left = start + 0.06
+            cuts(cell, "licon", left, low, left + 0.17, high, margin=(0.0, 0.06))
+            box(cell, "li", left, low - 0.02, left + 0.17, high + 0.02)
+            cuts(cell, "mcon", left, low, left + 0.17, high, margin=0.0)
+            box(cell, "met1", left - 0.03, low - 0.06, left + 0.2, high + 0.06)
+            self.strips.append((start + 0.145, net, far))
+
+        # draw gate fingers
+        bar = self.edge + self.side * BAR[0]
+        endcap = far - self.side * 0.13
+        for index, (net, length) in enumerate(gates):
+            gate = starts[index] + STRIP
+            rect(cell, "poly", (gate, gate + length), (endcap, bar))
+
+        # tie dummies to a source strip and join other fingers by net on a bar
+        # Contacts sit on the bar next to drain strips, which leave on the far side.
+        claimed = set()
+        index = 0
+        while index < len(gates):
+            net = gates[index][0]
+            if net is None:
+                tie = strips[index]
+                if tie not in self.sources:
+                    raise ValueError(f"dummy at {x:.3f} sits on {tie}")
+                gate = starts[index] + STRIP
+                middle = gate + gates[index][1] / 2
+                rect(cell, "poly", (gate, gate + gates[index][1]), self.near(*BAR))
+                self.contact(middle)
+                strip = starts[index] + 0.145
+                rect(cell, "met1", (strip, middle), self.near(*BAR))
+                index += 1
+                continue
+            last = index
+            while last + 1 < len(gates) and gates[last + 1][0] == net:
+                last += 1
+            places = [k for k in range(index, last + 2) if strips[k] not in self.sources and k not in claimed]
+            if not places:
+                raise ValueError(f"no contact place for {net} at {x:.3f}")
+            claimed.update(places)
+            centres = [starts[k] + 0.145 for k in places]
+            left = min(starts[index] + STRIP, min(centres) - 0.25)
+            right = max(starts[last] + STRIP + gates[last][1], max(centres) + 0.25)
+            rect(cell, "poly", (left, right), self.near(*BAR))
+            for centre in centres:
+                self.contact(centre)
+                self.pads.setdefault(net, []).append(centre)
+            index = last + 1
+        return {"left": x, "right": x + total, "low": low, "high": high}
+
+    def contact(self, x):
+        cell = self.cell
+        low, high = self.near(*BAR)
+        box(cell, "poly", x - 0.25, low, x + 0.25, high)
+        cuts(cell, "licon", x - 0.25, low, x + 0.25, high)
+        box(cell, "li", x - 0.115, low, x + 0.115, high)
+        cuts(cell, "mcon", x - 0.115, low, x + 0.115, high, margin=(0.03, 0.06))
+        box(cell, "met1", x - 0.13, low, x + 0.13, high)
+        self.contacts.append(x)
+
+    def finish(self):
+        """Cover every gate contact of the row with one npc strip."""
+        if self.contacts:
+            low, high = self.near(BAR[0] - 0.1, BAR[1] + 0.1)
+            box(self.cell, "npc", min(self.contacts) - 0.35, low, max(self.contacts) + 0.35, high)
+
+    def gate_line(self, net, trunks=None, extra=()):
+        """Join the net's gate contacts on met2; return the line's centre y."""
+        cell = self.cell
+        bar = self.near(*BAR)
+        low, high = self.near(*LEVEL) if net in self.levels else bar
+        points = list(self.pads[net]) + list(extra)
+        for x in self.pads[net]:
+            if net in self.levels:
+                rect(cell, "met1", (x - 0.13, x + 0.13), (min(bar[0], low), max(bar[1], high)))
+            via1(cell, x, low, high)
+        centre = (low + high) / 2
+        if trunks is not None and net in trunks:
+            points.append(trunks.land(net, centre))
+        box(cell, "met2", min(points) - 0.2, low, max(points) + 0.2, high)
+        return centre, min(points) - 0.2, max(points) + 0.2
+
+    def sources_to(self, y):
+        """Run every source-side strip to a met1 bus or rail at y."""
+        for x, net, _ in self.strips:
+            if net in self.sources:
+                rect(self.cell, "met1", (x - 0.115, x + 0.115), (self.edge, y))
+
+    def sources_into(self, channel):
+        for x, net, _ in self.strips:
+            if net in self.sources:
+                channel.arrive(self.cell, x, net, self.edge, -self.side)
+
+    def drains_into(self, channel):
+        for x, net, far in self.strips:
+            if net not in self.sources:
+                channel.arrive(self.cell, x, net, far, self.side)
+
+
+def mirror_row(units, drains, gate, source):
+    """Strips and gates of 2-finger units between end dummies; a unit drain of None is a dummy unit."""
+    strips = [source, source]
+    gates = [(None, 1.0)]
+    for unit in units:
+        drain = drains[unit]
+        strips += [drain or source, source]
+        gates += [(gate[unit] if drain else None, 1.0)] * 2
+    strips.append(source)
+    gates.append((None, 1.0))
+    return strips, gates
+
+
+def ota(layout):
+    """Draw alr_ota into layout; return the cell and {name: (x, y)} of its ports and of the pair's ring corner."""
+    cell = layout.create_cell("alr_ota")
+
+    # plan rows and channels from the top rail down
+    top_rail = (-1.6, 0.0)
+    edge_p1 = -2.55
+    c12_top = edge_p1 - 2.0 - 0.3
+    c12 = Channel("c12", c12_top, ["ibias", "vbn", "out", "tail", "vcn"])
+    edge_p2 = c12_top - 5 * PITCH + PITCH - TRACK - 0.3 - 2.0
+    bus = (edge_p2 - 0.95 - 1.2, edge_p2 - 0.95)
+    edge_p3 = bus[0] - 0.95
+    c34_top = edge_p3 - 1.0 - 0.3
+    c34 = Channel("c34", c34_top, ["vcp", "ibias", "mir", "tl", "tr"])
+    edge_p4 = c34_top - 4 * PITCH - TRACK - 0.2 - BAR[1]
+    c4n_top = edge_p4 - 2.0 - 0.3
+    c4n = Channel("c4n", c4n_top, ["mir", "one", "vcn", "vbn", "out"])
+    ntap_guard = (c4n_top - 0.78, c4n_top - 0.36)
+    well_bottom = ntap_guard[0] - 0.18
+    ptap_guard = (well_bottom - 0.82, well_bottom - 0.4)
+    edge_n1 = c4n_top - 4 * PITCH - TRACK - 0.3 - 2.0
+    cn_top = edge_n1 - BAR[1] - 0.2
+    cn = Channel("cn", cn_top, ["vssa", "fl", "fr", "vbn", "vcp"])
+    edge_n2 = cn_top - 4 * PITCH - TRACK - 0.3 - 2.0
+    bottom_rail = (edge_n2 - 0.95 - 1.6, edge_n2 - 0.95)
+
+    # place straps and trunks across the main column
+    # The out trunk keeps 1.44 um from capm, because Magic counts it as unrelated
+    # met3 (capm.11) although it joins the bottom plate.
+    left_strap = (-0.8, -0.4)
+    right_strap = (29.07, 29.47)
+    trunks = Trunks({
+        "one": 2.0, "mir": 5.0, "pd": 7.0, "vbn": 10.0, "vcn": 15.5, "vcp": 18.5,
+        "ibias": 22.0, "pdb": 24.8, "out": 30.0, "tail": -1.3, "fl": -2.1, "fr": -2.9,
+    })
+
+    # draw the ibias mirror rows, each output's units centred over both rows
+    print("  OTA mirror rows")
+    drains = {"O": "out", "T": "tail", "R": "ibias", "B": "vbn", "X": None}
+    gate = {key: "ibias" for key in drains}
+    p1 = Row(cell, "p", edge_p1, +1, ["vdda"])
+    p1.add(0.0, 2.0, *mirror_row("OOTBROTOO", drains, gate, "vdda"))
+    p2 = Row(cell, "p", edge_p2, -1, ["vdda"])
+    p2.add(0.0, 2.0, *mirror_row("OOTORXTOO", drains, gate, "vdda"))
+    p2.add(27.09, 2.0, ["vdda", "vcn"], [("ibias", 1.0)])
+
+    # draw the top mirror, its cascodes, the bias diodes and the pdb clamps
+    print("  OTA top mirror and clamps")
+    p3 = Row(cell, "p", edge_p3, +1, ["vdda"])
+    drains = {"A": "tl", "B": "tr"}
+    p3.add(0.0, 1.0, *mirror_row("ABBA", drains, {"A": "mir", "B": "mir"}, "vdda"))
+    p3.add(14.19, 0.42, ["vcp", "vdda", "vcp"], [("vcp", 8.0), ("pdb", 0.15)])
+    p3.add(24.21, 0.42, ["ibias", "vdda", "mir"], [("pdb", 0.15), ("pdb", 0.15)])
+    p4 = Row(cell, "p", edge_p4, +1, ["tl", "tr"])
+    p4.add(16.22, 2.0, ["tl", "mir", "tl"], [("vcp", 0.5)] * 2)
+    p4.add(19.09, 2.0, ["tr", "one", "tr"], [("vcp", 0.5)] * 2)
+
+    # draw the second stage, the nmos cascodes, the sink bias and the pd clamps
+    print("  OTA nmos rows")
+    n1 = Row(cell, "n", edge_n1, -1, ["vssa", "fl", "fr"])
+    n1.add(0.0, 2.0, ["vssa", "out"] * 3 + ["vssa"], [("one", 0.5)] * 6)
+    n1.add(6.03, 0.42, ["vbn", "vssa", "one"], [("pd", 0.15)] * 2)
+    n1.add(8.2, 0.42, ["vcn", "vssa", "vcn"], [("pd", 0.15), ("vcn", 6.0)])
+    n1.add(16.22, 2.0, ["fl", "mir", "fl"], [("vcn", 0.5)] * 2)
+    n1.add(19.09, 2.0, ["fr", "one", "fr"], [("vcn", 0.5)] * 2)
+
+    # interleave the folding sinks about the vbn diode
+    drains = {"A": "fl", "B": "fr", "N": "vbn"}
+    n2 = Row(cell, "n", edge_n2, -1, ["vssa"])
+    n2.add(0.0, 2.0, *mirror_row("ABBNAAB", drains, {key: "vbn" for key in drains}, "vssa"))
+    n2.add(21.93, 1.0, ["vssa", "vcp"], [("vbn", 1.0)])
+
+    # route sources
+    p1.sources_to(top_rail[0])
+    p2.sources_to(bus[1])
+    p3.sources_to(bus[0])
+    p4.sources_into(c34)
+    n1.sources_into(cn)
+    n2.sources_to(bottom_rail[1])
+
+    # route drains
+    p1.drains_into(c12)
+    p2.drains_into(c12)
+    p3.drains_into(c34)
+    p4.drains_into(c4n)
+    n1.drains_into(c4n)
+    n2.drains_into(cn)
+
+    # join gates
+    p1.gate_line("ibias", trunks)
+    p2.gate_line("ibias", trunks)
+    p3.gate_line("mir", trunks)
+    p3.gate_line("vcp", trunks)
+    p3.gate_line("pdb", trunks)
+    p4.gate_line("vcp", trunks)
+    n1.gate_line("one", trunks)
+    n1.gate_line("pd", trunks)
+    n1.gate_line("vcn", trunks)
+    n2.gate_line("vbn", trunks)
+    for row in (p1, p2, p3, p4, n1, n2):
+        row.finish()
+
+    # tie the vssa track to the straps
+    for strap in (left_strap, right_strap):
+        cn.points["vssa"].append(sum(strap) / 2)
+        via1(cell, sum(strap) / 2, *cn.tracks["vssa"])
+
+    # draw the input pair, ABBA over BAAB in its own well
+    # The lower row is shifted by half a finger so that its drain stripes pass
+    # those of the upper row. Both devices move alike and keep a common centroid.
+    print("  OTA input pair")
+    pair_x = -18.545
+    shift = 0.645
+    edge_q1 = -13.24
+    pair_channel = Channel("pair", edge_q1 - 2.0 - 0.3, ["fl", "fr"])
+    edge_q2 = edge_q1 - 2.0 - 0.3 - PITCH - TRACK - 0.3 - 2.0
+    drains = {"A": "fl", "B": "fr"}
+    gates = {"A": "inn", "B": "inp"}
+    q1 = Row(cell, "p", edge_q1, +1, ["tail"], levels=["inp"])
+    q1.add(pair_x, 2.0, *mirror_row("ABBA", drains, gates, "tail"), lvt=True)
+    q2 = Row(cell, "p", edge_q2, -1, ["tail"], levels=["inp"])
+    q2.add(pair_x + shift, 2.0, *mirror_row("BAAB", drains, gates, "tail"), lvt=True)
+    q1.drains_into(pair_channel)
+    q2.drains_into(pair_channel)
+    pair_width = row_width(mirror_row("ABBA", drains, gates, "tail")[1])
+    inner = db.DBox(pair_x - 0.7, edge_q2 - TAIL[1] - 0.5, pair_x + shift + pair_width + 1.0, edge_q1 + TAIL[1] + 0.5)
+    ring = tap_ring(cell, "n", inner)
+
+    # take the tail buses out of the ring on met2
+    for row, offset in ((q1, 0.0), (q2, shift)):
+        low, high = row.near(*TAIL)
+        via_x = pair_x + offset + pair_width + 0.4
+        box(cell, "met1", pair_x + offset + 0.03, low, via_x + 0.13, high)
+        row.sources_to(row.edge + row.side * TAIL[0])
+        via1(cell, via_x, low, high)
+        box(cell, "met2", via_x - 0.13, low, trunks.land("tail", (low + high) / 2), high)
+
+    # take fl and fr out to their trunks
+    for net in ("fl", "fr"):
+        pair_channel.points[net].append(trunks.land(net, pair_channel.centre(net)))
+    pair_channel.draw(cell, Trunks({}))
+
+    # take inn and inp out to the left edge, inp crossing over on met3
+    inn_x = ring.left - 0.6
+    inp_x = inn_x - 0.8
+    edge_left = inp_x - 0.4
+    inn_lines = [row.gate_line("inn", extra=[inn_x]) for row in (q1, q2)]
+    inp_lines = [row.gate_line("inp", extra=[inp_x]) for row in (q1, q2)]
+    for row in (q1, q2):
+        row.finish()
+    inn_top, inn_bottom = inn_lines[0][0], inn_lines[1][0]
+    box(cell, "met2", inn_x - 0.16, inn_bottom - 0.175, inn_x + 0.16, inn_top + 0.175)
+    inn_y = snap((inn_top + inn_bottom) / 2)
+    box(cell, "met2", edge_left, inn_y - 0.16, inn_x, inn_y + 0.16)
+    inp_top, inp_bottom = inp_lines[0][0], inp_lines[1][0]
+    for y in (inp_top, inp_bottom):
+        via2(cell, inp_x, y)
+    box(cell, "met3", inp_x - TRUNK / 2, inp_bottom - PATCH / 2, inp_x + TRUNK / 2, inp_top + PATCH / 2)
+    box(cell, "met3", edge_left, inp_top - 0.2, inp_x, inp_top + 0.2)
+
+    # tie the pair's well ring to the top rail
+    middle = snap(ring.center().x)
+    box(cell, "met1", middle - 0.5, ring.top - 0.41, middle + 0.5, top_rail[0])
+
+    # draw the resistor upright in a scratch cell, then turn it along the bottom rail
+    print("  OTA resistor and capacitor")
+    res_left = 31.5
+    scratch = layout.create_cell("alr_ota_res")
+    resistor = res_high_po(scratch, 1.0, 30.0, 0.0, 0.0)
+    res_ring = tap_ring(scratch, "p", resistor["bounds"].enlarged(0.55, 0.55))
+    turn = db.DCplxTrans(1.0, 90, False, res_left + res_ring.top, bottom_rail[1] - 0.41 - res_ring.left)
+    cell.insert(db.DCellInstArray(scratch.cell_index(), turn))
+    cell.flatten(True)
+    ring_box = turn * res_ring
+    ends = [turn * end for end in resistor["ends"]]
+    one_end = min(ends, key=lambda end: end.left)
+    zc_end = max(ends, key=lambda end: end.left)
+
+    # bring one down to the resistor's left head
+    one_x = snap(one_end.center().x)
+    c4n.points["one"].append(one_x)
+    one_y = c4n.centre("one")
+    box(cell, "met2", one_x - 0.16, one_end.bottom, one_x + 0.16, one_y)
+    via1(cell, one_x, one_end.bottom, one_end.top)
+
+    # draw the Miller capacitor with its bottom plate on out
+    cap_x = res_left + 0.14
+    cap_y = ring_box.top + 1.1
+    capm = mim(cell, cap_x, cap_y, 25.8, 25.8)
+    out_bar = (-7.0, -6.0)
+    box(cell, "met3", trunks.places["out"] - TRUNK / 2, out_bar[0], cap_x, out_bar[1])
+    trunks.reach("out", out_bar[1] - PATCH / 2)
+    edge_right = ring_box.right + 0.125
+    out_y = snap(capm.center().y)
+    out_tab = box(cell, "met3", capm.right, out_y - 0.5, edge_right, out_y + 0.5)
+
+    # tie the top plate to the resistor's right head
+    stack = (snap(zc_end.center().x) - 0.3, zc_end.bottom, snap(zc_end.center().x) + 0.3, zc_end.bottom + 0.6)
+    via_stack(cell, "met1", "met4", *stack)
+    strap_y = capm.bottom + 2.0
+    box(cell, "met4", stack[0], stack[1], stack[2], strap_y + 0.5)
+    box(cell, "met4", capm.right - 0.5, strap_y - 0.5, stack[2], strap_y + 0.5)
+
+    # draw channels and trunks
+    for channel in (c12, c34, c4n, cn):
+        channel.draw(cell, trunks)
+    port_ends = {net: top_rail[1] for net in ("ibias", "pd", "pdb")}
+    trunks.draw(cell, port_ends)
+
+    # draw rails, straps, ties and the main well
+    print("  OTA rails and ties")
+    box(cell, "met1", edge_left, top_rail[0], edge_right, top_rail[1])
+    box(cell, "met1", edge_left, bottom_rail[0], edge_right, bottom_rail[1])
+    box(cell, "met1", left_strap[0], bus[0], right_strap[1], bus[1])
+    for strap in (left_strap, right_strap):
+        box(cell, "met1", strap[0], ntap_guard[0], strap[1], top_rail[0])
+        box(cell, "met1", strap[0], bottom_rail[1], strap[1], ptap_guard[1])
+        cuts(cell, "mcon", strap[0], ntap_guard[0], strap[1], ntap_guard[1])
+        cuts(cell, "mcon", strap[0], ptap_guard[0], strap[1], ptap_guard[1])
+    taps = (left_strap[0], right_strap[1])
+    middle_rail = sum(top_rail) / 2
+    tap_strip(cell, "n", taps[0], middle_rail - 0.25, taps[1], middle_rail + 0.25)
+    tap_strip(cell, "n", taps[0], sum(bus) / 2 - 0.25, taps[1], sum(bus) / 2 + 0.25)
+    tap_strip(cell, "n", taps[0], ntap_guard[0], taps[1], ntap_guard[1], contacts=False)
+    tap_strip(cell, "p", taps[0], ptap_guard[0], taps[1], ptap_guard[1], contacts=False)
+    middle_rail = sum(bottom_rail) / 2
+    tap_strip(cell, "p", taps[0], middle_rail - 0.25, taps[1], middle_rail + 0.25)
+    box(cell, "nwell", taps[0] - 0.2, well_bottom, taps[1] + 0.2, top_rail[1] - 0.3)
+
+    # note the ports and the pair's outline
+    ports = {
+        "inn": (edge_left, inn_y),
+        "inp": (edge_left, inp_top),
+        "out": (edge_right, out_tab.center().y),
+        "ibias": (trunks.places["ibias"], top_rail[1]),
+        "pd": (trunks.places["pd"], top_rail[1]),
+        "pdb": (trunks.places["pdb"], top_rail[1]),
+        "pair": (ring.right, ring.top),
+    }
+
+    # move the lower left corner to the origin
+    bounds = cell.dbbox()
+    cell.transform(db.Trans(-nm(bounds.left), -nm(bounds.bottom)))
+    ports = {name: (round(x - bounds.left, 3), round(y - bounds.bottom, 3)) for name, (x, y) in ports.items()}
+    return cell, ports
+
+
+
+RAIL = 0.48         # rail height
+INSET = 0.14        # tap and li ends from the left and right edges
+LEFT = 0.45         # first diffusion from the left edge
+GATE_DROP = 0.8     # diffusion to poly bar, room for the shield
+TRACK_GAP = 0.7     # tallest diffusion to the a track
+B_RISE = 0.35       # b via above the diffusion top, clear of the poly ends
+BAR_HEIGHT = 0.35   # poly bar height, holds one licon
+STUB = 0.3          # met2 port stub width
+
+
+def fet(cell, model, finger, l, fingers, x, y, drop=GATE_DROP):
+    """Draw diffusion and gates only; implants, wells and contacts are drawn by the caller."""
+    if nm(finger) % 5 or finger < 0.42:
+        raise ValueError(f"finger width {finger:g} um is off the 5 nm grid or under 0.42 um")
+    width = fingers * l + (fingers + 1) * STRIP
+    box(cell, "diff", x, y, x + width, y + finger)
+    gates = []
+    for index in range(fingers):
+        left = x + STRIP + index * (l + STRIP)
+        box(cell, "poly", left, y - drop, left + l, y + finger + 0.13)
+        gates.append((left, left + l))
+    strips = [x + index * (STRIP + l) for index in range(fingers + 1)]
+    return {"x": x, "width": width, "height": finger, "gates": gates, "strips": strips}
+
+
+def strip_contacts(cell, left, y, height):
+    inner = left + 0.06
+    cuts(cell, "licon", inner, y, inner + 0.17, y + height, margin=(0.0, 0.06))
+    box(cell, "li", inner, y - 0.02, inner + 0.17, y + height + 0.02)
+    cuts(cell, "mcon", inner, y, inner + 0.17, y + height, margin=0.0)
+
+
+def strap(cell, left, bottom, top):
+    return box(cell, "met1", left + 0.03, bottom, left + 0.26, top)
+
+
+def gate_pad(cell, x1, x2, y, centre, drop=GATE_DROP):
+    """Poly bar under gates x1..x2 with a contact pad centred at centre; returns the met1 pad."""
+    bar_top, bar_bottom = y - drop, y - drop - BAR_HEIGHT
+    pad = (centre - 0.25, bar_bottom, centre + 0.25, bar_top)
+    box(cell, "poly", min(x1, pad[0]), bar_bottom, max(x2, pad[2]), bar_top)
+    cuts(cell, "licon", *pad)
+    box(cell, "npc", pad[0] - 0.1, pad[1] - 0.1, pad[2] + 0.1, pad[3] + 0.1)
+    box(cell, "li", *pad)
+    cuts(cell, "mcon", *pad)
+    return box(cell, "met1", *pad)
+
+
+def ground_rail(cell, width):
+    low, high = 0.035, RAIL - 0.035
+    box(cell, "tap", INSET, low, width - INSET, high)
+    box(cell, "psdm", 0, low - 0.125, width, high + 0.125)
+    box(cell, "li", INSET, low, width - INSET, high)
+    cuts(cell, "licon", INSET, low, width - INSET, high, margin=0.12)
+    cuts(cell, "mcon", INSET, low, width - INSET, high, margin=0.12)
+    return box(cell, "met1", 0, 0, width, RAIL)
+
+
+def supply_rail(cell, width, height):
+    """Vdda rail on an n-tap; the well runs the full width so that neighbours' wells merge."""
+    low, high = height - RAIL + 0.035, height - 0.035
+    box(cell, "tap", INSET, low, width - INSET, high)
+    box(cell, "nsdm", 0, low - 0.125, width, high + 0.125)
+    box(cell, "nwell", INSET - 0.18, high + 0.18 - 0.9, width - INSET + 0.18, high + 0.18)
+    box(cell, "li", INSET, low, width - INSET, high)
+    cuts(cell, "licon", INSET, low, width - INSET, high, margin=0.12)
+    cuts(cell, "mcon", INSET, low, width - INSET, high, margin=0.12)
+    return box(cell, "met1", 0, height - RAIL, width, height)
+
+
+def switch_row(layout, name, parts, height=None):
+    """Draw MOSFETs in one row between a vssa rail below and a vdda rail above.
+
+    Each part is (model, w, l, fingers, gate, strips, gap, share): strips names the net of each
+    source or drain strip ("a" or "b"), gap is the space to the part before, and share joins
+    the part's poly bar to the part before it.  Gates leave downwards to met2 stubs at the
+    bottom edge; a rises to a met1 track and b to a met2 track above it, each with a met2
+    stub to the top edge.
+    """
+    cell = layout.create_cell(name)
+    track = (RAIL + 0.14, RAIL + 0.14 + 0.23)
+    y = track[1] + 0.2 + BAR_HEIGHT + GATE_DROP
+    x = LEFT
+    devices = []
+    for model, w, l, fingers, gate, strips, gap, share in parts:
+        x += gap
+        device = fet(cell, model, w / fingers, l, fingers, x, y)
+        device.update(model=model, gate=gate, nets=strips, share=share)
+        devices.append(device)
+        x += device["width"]
+    tallest = max(device["height"] for device in devices)
+
+    # place the tracks and size the outline
+    a_track = y + tallest + TRACK_GAP
+    b_track = a_track + TRACK + 0.3
+    natural = b_track + TRACK + 0.14 + RAIL
+    if height is not None and height < natural:
+        raise ValueError(f"{name}: height {height:g} um is under the {natural:g} um it needs")
+    height = natural if height is None else height
+    pfets = [device for device in devices if "pfet" in device["model"]]
+    width = max(device["x"] + device["width"] for device in devices) + (0.44 if pfets else 0.4)
+
+    # cover with implants, wells and the lvt marker
+    for kind, implant in (("nfet", "nsdm"), ("pfet", "psdm")):
+        group = [device for device in devices if kind in device["model"]]
+        if group:
+            left = min(device["x"] for device in group)
+            right = max(device["x"] + device["width"] for device in group)
+            top = max(device["height"] for device in group)
+            box(cell, implant, left - 0.125, y - 0.125, right + 0.125, y + top + 0.125)
+            if kind == "pfet":
+                well = box(cell, "nwell", left - 0.2, y - 0.2, right + 0.2, height)
+    lvt = [device for device in devices if device["model"].endswith("_lvt")]
+    if lvt:
+        left = min(device["x"] for device in lvt)
+        right = max(device["x"] + device["width"] for device in lvt)
+        top = max(device["height"] for device in lvt)
+        box(cell, "lvtn", left - 0.18, y - 0.18, right + 0.18, y + top + 0.18)
+
+    # contact and strap the source and drain strips
+    a_strips, b_strips = [], []
+    for device in devices:
+        for left, net in zip(device["strips"], device["nets"]):
+            strip_contacts(cell, left, y, device["height"])
+            (a_strips if net == "a" else b_strips).append((left, device["height"]))
+    for left, _ in a_strips:
+        strap(cell, left, y - 0.06, a_track + TRACK)
+    for left, finger in b_strips:
+        landing = y + finger + B_RISE
+        strap(cell, left, y - 0.06, max(y + finger + 0.06, landing))
+        centre = left + STRIP / 2
+        via1(cell, centre, landing - 0.16, landing + 0.16, upper=0.15)
+        box(cell, "met2", centre - 0.13, landing - 0.16, centre + 0.13, b_track + TRACK)
+    a_left = min(left for left, _ in a_strips)
+    a_right = max(left for left, _ in a_strips)
+    box(cell, "met1", a_left + 0.03, a_track, a_right + 0.26, a_track + TRACK)
+    b_left = min(left for left, _ in b_strips)
+    b_right = max(left for left, _ in b_strips)
+    box(cell, "met2", b_left + STRIP / 2 - STUB / 2, b_track, b_right + STRIP / 2 + STUB / 2, b_track + TRACK)
+
+    # bring a and b to the top edge
+    ports = {}
+    a_x = a_left + STRIP / 2
+    via1(cell, a_x, a_track, a_track + TRACK, upper=None)
+    ports["a"] = box(cell, "met2", a_x - STUB / 2, a_track, a_x + STUB / 2, height)
+    b_x = b_right + STRIP / 2
+    ports["b"] = box(cell, "met2", b_x - STUB / 2, b_track, b_x + STUB / 2, height)
+
+    # draw the poly bars, one pad each
+    pads = {}
+    index = 0
+    while index < len(devices):
+        group = [devices[index]]
+        while index + len(group) < len(devices) and devices[index + len(group)]["share"]:
+            group.append(devices[index + len(group)])
+        first, last = group[0]["gates"][0][0], group[-1]["gates"][-1][1]
+        if len(group) > 1:
+            centre = (group[0]["x"] + group[0]["width"] + group[1]["x"]) / 2
+        else:
+            gates = group[0]["gates"]
+            centre = (gates[0][0] + gates[-1][1]) / 2
+        pad = gate_pad(cell, first, last, y, centre)
+        pads.setdefault(group[0]["gate"], []).append(pad)
+        index += len(group)
+
+    # join each gate net and bring it to the bottom edge
+    tracked = [net for net, boxes in pads.items() if len(boxes) > 1]
+    if len(tracked) > 1:
+        raise ValueError(f"{name}: only one gate net may span several bars")
+    for net, boxes in pads.items():
+        if len(boxes) > 1:
+            box(cell, "met1", boxes[0].left, track[0], boxes[-1].right, track[1])
+            for pad in boxes:
+                box(cell, "met1", pad.left, track[0], pad.right, pad.bottom)
+        pad = boxes[0]
+        via_stack(cell, "met1", "met2", pad.left, pad.bottom, pad.right, pad.top)
+        centre = pad.center().x
+        ports[net] = box(cell, "met2", centre - STUB / 2, 0, centre + STUB / 2, pad.top)
+
+    # ground a shield between the diffusions and the gate pads
+    # Without this li and met1 line the pads and poly bars added about 0.08 fF from onb to a
+    # in the extracted sumsw. It needs the long poly drop of GATE_DROP.
+    middle = y - (0.06 + GATE_DROP) / 2
+    low, high = middle - 0.135, middle + 0.135
+    box(cell, "li", INSET, low, width - INSET, high)
+    cuts(cell, "mcon", INSET, low, width - INSET, high, margin=(0.06, 0.05))
+    box(cell, "met1", INSET, low, width - INSET, high)
+    box(cell, "met1", INSET, 0, INSET + 0.26, high)
+    box(cell, "met1", width - INSET - 0.26, 0, width - INSET, high)
+
+    # add the rails
+    ports["vssa"] = ground_rail(cell, width)
+    ports["vdda"] = supply_rail(cell, width, height)
+    ports["well"] = well
+    return cell, ports
+
+
+def sumsw(layout, name, wd, height=None):
+    """Summing-node switch: dummy nfet beside the main nfet, then the pfet dummy and main."""
+    parts = [
+        ("nfet_01v8", wd, 0.25, 1, "onb", ["a", "a"], 0.0, False),
+        ("nfet_01v8", 6.0, 0.25, 2, "on", ["a", "b", "a"], 0.4, False),
+        ("pfet_01v8_lvt", 0.5, 0.35, 1, "on", ["a", "a"], 0.55, True),
+        ("pfet_01v8_lvt", 1.0, 0.35, 1, "onb", ["a", "b"], 0.4, False),
+    ]
+    return switch_row(layout, name, parts, height)
+
+
+def tgate(layout, name, wn, wp, height=None):
+    parts = [
+        ("nfet_01v8_lvt", wn, 0.15, 1, "on", ["a", "b"], 0.0, False),
+        ("pfet_01v8_lvt", wp, 0.35, 1, "onb", ["a", "b"], 0.55, False),
+    ]
+    return switch_row(layout, name, parts, height)
+
+
+def drive(layout, name):
+    """Plate driver: vr | sel | plate | selb | vssa in one diffusion, 2/0.15 each side."""
+    cell = layout.create_cell(name)
+    drop = 0.4
+    y = RAIL + 0.2 + BAR_HEIGHT + drop
+    x = 1.0
+    device = fet(cell, "nfet_01v8", 2.0, 0.15, 2, x, y, drop)
+    right = x + device["width"]
+    top = y + device["height"]
+    height = top + 0.5
+    box(cell, "nsdm", x - 0.125, y - 0.125, right + 0.125, top + 0.125)
+    for left in device["strips"]:
+        strip_contacts(cell, left, y, device["height"])
+
+    # strap vr and plate to the top edge and vssa down to the rail
+    vr_strip, plate_strip, ground_strip = device["strips"]
+    ports = {
+        "vr": strap(cell, vr_strip, y - 0.06, height),
+        "plate": strap(cell, plate_strip, y - 0.06, height),
+    }
+    strap(cell, ground_strip, RAIL / 2, top + 0.06)
+
+    # bring sel out on the left and selb on the right
+    (sel_left, sel_right), (selb_left, selb_right) = device["gates"]
+    pads = {
+        "sel": gate_pad(cell, sel_left, sel_right, y, x - 0.45, drop),
+        "selb": gate_pad(cell, selb_left, selb_right, y, right + 0.45, drop),
+    }
+    for net, pad in pads.items():
+        via_stack(cell, "met1", "met2", pad.left, pad.bottom, pad.right, pad.top)
+        centre = pad.center().x
+        ports[net] = box(cell, "met2", centre - STUB / 2, 0, centre + STUB / 2, pad.top)
+    ports["vssa"] = ground_rail(cell, right + 1.0)
+    return cell, ports
+
+
+
+def c2_array(units, columns=8):
+    """C2 array: units of 11.03 um on one met3 sheet inside a ring of dummies tied to bottom."""
+    name = f"alr_c2_{units}"
+    layout, cell = new_cell(name)
+    rows = units // columns
+    pitch = C2_UNIT + C2_GAP
+    plates = {}
+    for row in range(rows + 2):
+        for column in range(columns + 2):
+            plates[column, row] = mim(cell, column * pitch, row * pitch, C2_UNIT, C2_UNIT)
+
+    # bottom plate sheet, wide enough for the dummies' via3 rows
+    edge = MIM_VIA_GAP + 0.2 + 0.06
+    extent = (columns + 2) * pitch - C2_GAP
+    height = (rows + 2) * pitch - C2_GAP
+    sheet = box(cell, "met3", -edge, -edge, extent + edge, height + edge)
+
+    # dummy top plates to bottom
+    for (column, row), capm in plates.items():
+        if column == 0:
+            tie_top_plate(cell, capm, "w")
+        if column == columns + 1:
+            tie_top_plate(cell, capm, "e")
+        if row == 0:
+            tie_top_plate(cell, capm, "s")
+        if row == rows + 1:
+            tie_top_plate(cell, capm, "n")
+
+    # top plate mesh over the active units
+    # Straps are 3.2 um wide so that Magic takes them as part of the wide plates.
+    # A narrower strap across the 0.84 um gap fails met4.5a.
+    strap_width = 3.2
+    for column in range(1, columns + 1):
+        for row in range(1, rows + 1):
+            capm = plates[column, row]
+            middle_x, middle_y = capm.center().x, capm.center().y
+            if column < columns:
+                box(cell, "met4", capm.right, middle_y - strap_width / 2, capm.right + C2_GAP, middle_y + strap_width / 2)
+            if row < rows:
+                box(cell, "met4", middle_x - strap_width / 2, capm.top, middle_x + strap_width / 2, capm.top + C2_GAP)
+
+    # ports
+    centre = plates[1, 1].center()
+    label(cell, "met4", "top", centre.x, centre.y)
+    label(cell, "met3", "bottom", sheet.left + 0.2, sheet.bottom + 0.2)
+    return layout, cell
+
+
+def plate_tab(cell, capm, side, centre, down_to_met1=False, tab=1.0):
+    """Take a MIM bottom plate to met2 (and met1) through a met3 tab on one side of capm.
+
+    Via2 keeps 0.14 um from capm, and the tab ends 0.425 um out, which leaves the
+    1.2 um that bottom plates on other nets need when they are 1.66 um away.
+    """
+    horizontal = side in "we"
+    edge = {"w": capm.left, "e": capm.right, "s": capm.bottom, "n": capm.top}[side]
+    step = -1 if side in "ws" else 1
+
+    def span(near, far):
+        a, b = edge + step * near, edge + step * far
+        if horizontal:
+            return (a, centre - tab / 2, b, centre + tab / 2)
+        return (centre - tab / 2, a, centre + tab / 2, b)
+
+    along = (0.0, 0.085) if horizontal else (0.085, 0.0)
+    box(cell, "met3", *span(0.0, 0.425))
+    cuts(cell, "via2", *span(0.14, 0.34), margin=along)
+    pad = box(cell, "met2", *span(0.055, 0.425))
+    if down_to_met1:
+        cuts(cell, "via", *span(0.165, 0.315), margin=along)
+        pad = box(cell, "met1", *span(0.08, 0.4))
+    return pad
+
+
+def c1_array(layout, exits, reach):
+    """C1 array: a 2 x 2 common centroid of 5.44 um units inside twelve dummies on vssa.
+
+    The units' top plates (sum) meet on one met4 pad in the middle of the core, from which
+    a strap runs east to x = reach. e1a and e1b leave on met2 at the bottom edge at the
+    x values in exits.
+    """
+    cell = layout.create_cell("alr_c1")
+    pitch = C1_UNIT + C1_GAP
+    units = {(1, 1): "e1a", (2, 2): "e1a", (1, 2): "e1b", (2, 1): "e1b"}
+    plates = {}
+    for row in range(4):
+        for column in range(4):
+            plate = (column, row) not in units
+            plates[column, row] = mim(cell, column * pitch, row * pitch, C1_UNIT, C1_UNIT, plate)
+    core = db.DBox(pitch, pitch, 2 * pitch + C1_UNIT, 2 * pitch + C1_UNIT)
+    extent = 3 * pitch + C1_UNIT
+
+    # draw the dummy ring's bottom plates as one met3 sheet with a hole around the core
+    edge = MIM_VIA_GAP + 0.2 + 0.06
+    hole = core.enlarged(C1_GAP - MIM_PLATE, C1_GAP - MIM_PLATE)
+    ring = db.Region(db.Box(nm(-edge), nm(-edge), nm(extent + edge), nm(extent + edge)))
+    ring -= db.Region(db.Box(nm(hole.left), nm(hole.bottom), nm(hole.right), nm(hole.top)))
+    region(cell, "met3", ring)
+    for (column, row), capm in plates.items():
+        if column == 0:
+            tie_top_plate(cell, capm, "w")
+        if column == 3:
+            tie_top_plate(cell, capm, "e")
+        if row == 0:
+            tie_top_plate(cell, capm, "s")
+        if row == 3:
+            tie_top_plate(cell, capm, "n")
+
+    # contact each top plate with one via3 in its inner corner
+    # Magic counts met4 over met3 even where capm lies between, 0.084 fF/um2 and
+    # more at met4 edges, so the four corners share one small pad and a thin strap.
+    # A full plate read about 2.5 fF a unit; two via3 a corner added 0.2 fF in all.
+    inward = MIM_VIA_GAP + 0.2 + 0.065
+    for column, row in units:
+        capm = plates[column, row]
+        corner_x = capm.right if column == 1 else capm.left
+        corner_y = capm.top if row == 1 else capm.bottom
+        step_x = -1 if column == 1 else 1
+        step_y = -1 if row == 1 else 1
+        cuts(cell, "via3", corner_x + step_x * MIM_VIA_GAP, corner_y + step_y * MIM_VIA_GAP,
+             corner_x + step_x * (MIM_VIA_GAP + 0.2), corner_y + step_y * (MIM_VIA_GAP + 0.2), margin=0.0)
+    box(cell, "met4", core.left + C1_UNIT - inward, core.bottom + C1_UNIT - inward,
+        core.right - C1_UNIT + inward, core.top - C1_UNIT + inward)
+
+    # run the sum strap east between the dummies
+    middle = core.center().y
+    box(cell, "met4", core.right - C1_UNIT + inward, middle - 0.15, reach, middle + 0.15)
+
+    # take the bottom plates out through tabs, e1a on met2 and e1b on met1
+    lower_left, upper_left = plates[1, 1], plates[1, 2]
+    lower_right, upper_right = plates[2, 1], plates[2, 2]
+    e1a_x = exits["e1a"]
+    drop_a = plate_tab(cell, lower_left, "s", max(e1a_x, lower_left.left + 0.5))
+    top_a = plate_tab(cell, upper_right, "n", upper_right.center().x)
+    side_b = plate_tab(cell, upper_left, "w", upper_left.center().y, down_to_met1=True)
+    drop_b = plate_tab(cell, lower_right, "s", lower_right.left + 0.6, down_to_met1=True)
+
+    # e1a: around the top and west of the core, then down under the dummies
+    west = hole.left + 0.12
+    over = hole.top - 0.98
+    low_a = (hole.bottom + 0.77, hole.bottom + 1.07)
+    box(cell, "met2", top_a.left, top_a.bottom, top_a.left + 0.3, over + 0.3)
+    box(cell, "met2", west, over, top_a.left + 0.3, over + 0.3)
+    box(cell, "met2", west, low_a[0], west + 0.3, over + 0.3)
+    box(cell, "met2", west, low_a[0], e1a_x + 0.15, low_a[1])
+    box(cell, "met2", e1a_x - 0.15, -edge, e1a_x + 0.15, drop_a.top)
+
+    # e1b: along the bottom of the hole on met1, down to met2 at its exit
+    e1b_x = exits["e1b"]
+    low_b = (hole.bottom + 0.15, hole.bottom + 0.47)
+    side_x = (side_b.left, side_b.left + 0.3)
+    box(cell, "met1", side_x[0], low_b[0], side_x[1], side_b.top)
+    box(cell, "met1", drop_b.left, low_b[0], drop_b.left + 0.3, drop_b.top)
+    box(cell, "met1", side_x[0], low_b[0], drop_b.left + 0.3, low_b[1])
+    via1(cell, e1b_x, low_b[0], low_b[1], upper=0.15)
+    box(cell, "met2", e1b_x - 0.15, -edge, e1b_x + 0.15, low_b[1])
+    return cell, {"middle": middle, "edge": edge, "extent": extent + 2 * edge,
+                  "columns": [(column * pitch, column * pitch + C1_UNIT) for column in range(4)],
+                  "rows": [(row * pitch, row * pitch + C1_UNIT) for row in range(4)]}
+
+
+# gate drive ports: part of the row, its port, the core's net
+GATES = [
+    ("dcx", "sel", "dcx"), ("dcx", "selb", "dcxb"), ("dcr", "sel", "dcr"), ("dcr", "selb", "dcrb"),
+    ("dea", "sel", "dea"), ("dea", "selb", "deab"), ("deb", "sel", "deb"), ("deb", "selb", "debb"),
+    ("sx", "on", "sx"), ("sx", "onb", "sxb"), ("sfb", "on", "sfb"), ("sfb", "onb", "sfbb"),
+    ("hsum", "on", "shold"), ("hsum", "onb", "sholdb"),
+]
+LINE = 0.3          # met2 line width in the summing-node channel
+SPACE = 0.3         # and its spacing
+
+
+def centre(shape):
+    return shape.center().x
+
+
+def integrator(layout):
+    """Draw alr_integrator as one flat cell; return it with its port labels."""
+    top = layout.create_cell("alr_integrator")
+    print("drawing the OTA")
+    ota_cell, ota_ports = ota(layout)
+    height = ota_cell.dbbox().height()
+
+    # draw the switches at one height, so that their rails run through
+    print("drawing switches and plate drivers")
+    trial = db.Layout()
+    row_height = max(sumsw(trial, f"trial_{width}", width)[1]["vdda"].top
+                     for width in (DUMMY_FEEDBACK, DUMMY_TRANSFER))
+    row = [
+        ("dcx", *drive(layout, "alr_drive_cx"), False),
+        ("dcr", *drive(layout, "alr_drive_cr"), False),
+        ("dea", *drive(layout, "alr_drive_e1a"), False),
+        ("deb", *drive(layout, "alr_drive_e1b"), False),
+        ("sx", *sumsw(layout, "alr_sumsw_x", DUMMY_TRANSFER, row_height), True),
+        ("sfb", *sumsw(layout, "alr_sumsw_fb", DUMMY_FEEDBACK, row_height), False),
+        ("hsum", *tgate(layout, "alr_hold_sum", 1.0, 1.0, row_height), False),
+        ("hout", *tgate(layout, "alr_hold_out", 1.0, 1.0, row_height), True),
+    ]
+
+    # place the row from the west edge, S_x and hold_out mirrored so that sum sides meet
+    ports = {}
+    x = 0.0
+    for name, cell, local, mirror in row:
+        width = local["vssa"].right
+        trans = db.DTrans(db.DTrans.M90 if mirror else db.DTrans.R0, db.DVector(x + width if mirror else x, 0))
+        top.insert(db.DCellInstArray(cell.cell_index(), trans))
+        ports[name] = {net: trans * shape for net, shape in local.items()}
+        x += width
+    row_end = x
+
+    # merge the hold switches' wells, which face each other
+    west, east = ports["hsum"]["well"], ports["hout"]["well"]
+    box(top, "nwell", west.right, max(west.bottom, east.bottom), east.left, min(west.top, east.top))
+
+    # place the OTA east of the row, its inputs facing the switches
+    top.insert(db.DCellInstArray(ota_cell.cell_index(), db.DTrans(db.DVector(row_end, 0))))
+    ota_at = {name: (row_end + px, py) for name, (px, py) in ota_ports.items()}
+
+    # place C1 above the row, its bottom dummies over the channel
+    # The dummies' met4 ties reach 5 nm past the met3 sheet. C1 keeps 50 nm clear of the
+    # north edge: with 5 to 20 nm, Magic's full DRC crashed (signal 11) on this cell.
+    # The strap drops to met2 1.38 um east of the dummies' capm (capm.11 wants 1.34).
+    print("drawing C1")
+    edge = MIM_VIA_GAP + 0.2 + 0.065
+    span = 3 * (C1_UNIT + C1_GAP) + C1_UNIT
+    origin = db.DVector(edge, height - span - edge - 0.045)
+    drop = (origin.x + span + 1.38, 0.4)
+    exits = {"e1a": centre(ports["dea"]["plate"]) - origin.x, "e1b": centre(ports["deb"]["plate"]) - origin.x}
+    c1_cell, c1 = c1_array(layout, exits, drop[0] + drop[1] - origin.x)
+    top.insert(db.DCellInstArray(c1_cell.cell_index(), db.DTrans(origin)))
+    sheet_bottom = origin.y - c1["edge"]
+    strap_y = origin.y + c1["middle"]
+    dummy_gaps = [origin.y + (high + low) / 2 for (_, high), (low, _) in zip(c1["rows"], c1["rows"][1:])]
+
+    # wire the plate drivers: a vr bus, cx and cr to the west edge, e1a and e1b up into C1
+    print("wiring the core")
+    base = ports["dcx"]["vr"].top
+    vr_bus = (base + 0.27, base + 0.27 + TRACK)
+    for name in ("dcx", "dcr", "dea", "deb"):
+        vr = ports[name]["vr"]
+        box(top, "met1", vr.left, vr.top, vr.right, vr_bus[0])
+        via1(top, centre(vr), *vr_bus)
+    box(top, "met2", 0, vr_bus[0], centre(ports["deb"]["vr"]) + 0.13, vr_bus[1])
+    plate_lines = {}
+    for name, level in (("dcx", 0.92), ("dcr", 1.52)):
+        plate = ports[name]["plate"]
+        box(top, "met1", plate.left, plate.top, plate.right, base + level + 0.3)
+        plate_lines[name] = box(top, "met1", 0, base + level, plate.right, base + level + 0.3)
+    lift = (vr_bus[1] + 0.18, vr_bus[1] + 0.18 + TRACK)
+    for name, net in (("dea", "e1a"), ("deb", "e1b")):
+        plate = ports[name]["plate"]
+        box(top, "met1", plate.left, plate.top, plate.right, lift[0])
+        via1(top, centre(plate), *lift, upper=0.15)
+        box(top, "met2", origin.x + exits[net] - 0.15, lift[0], origin.x + exits[net] + 0.15, sheet_bottom + 0.5)
+
+    # run vdda from the OTA's top rail west, then down the west edge to the switch rails
+    rail = ports["sx"]["vdda"]
+    box(top, "met1", 0, height - 1.6, row_end, height)
+    box(top, "met1", 0, rail.bottom, rail.left, rail.top)
+    box(top, "met1", 0, rail.bottom, 0.5, height - 1.6)
+
+    # route the channel over the switch row: out on met1, vcm, sum and y on met2
+    stubs = {
+        "sum": [ports["sx"]["a"], ports["sfb"]["a"], ports["hsum"]["a"]],
+        "y": [ports["sx"]["b"]],
+        "out": [ports["sfb"]["b"], ports["hout"]["a"]],
+        "vcm": [ports["hsum"]["b"], ports["hout"]["b"]],
+    }
+    out_track = (row_height + 0.14, row_height + 0.14 + TRACK)
+    vcm_track = (out_track[1] + 0.14, out_track[1] + 0.14 + LINE)
+    sum_track = (vcm_track[1] + 0.34, vcm_track[1] + 0.34 + LINE)
+    levels = [(sum_track[0] + k * (LINE + SPACE), sum_track[0] + k * (LINE + SPACE) + LINE) for k in range(4)]
+    ground_mid, y_track, ground_top = levels[1:]
+    for stub in stubs["out"]:
+        box(top, "met2", stub.left, stub.top, stub.right, out_track[1])
+        via1(top, centre(stub), *out_track, upper=0.15)
+    out_x = centre(ports["hout"]["a"])
+    box(top, "met1", centre(stubs["out"][0]) - 0.13, out_track[0], out_x + 0.13, out_track[1])
+    vcm_x = drop[0] + drop[1] + 0.41 + LINE / 2
+    for stub in stubs["vcm"]:
+        box(top, "met2", stub.left, stub.top, stub.right, vcm_track[1])
+    box(top, "met2", stubs["vcm"][0].left, vcm_track[0], vcm_x + LINE / 2, vcm_track[1])
+    for stub in stubs["sum"]:
+        box(top, "met2", stub.left, stub.top, stub.right, sum_track[1])
+    sum_x = centre(ports["hsum"]["a"])
+    box(top, "met2", stubs["sum"][0].left, sum_track[0], sum_x + LINE / 2, sum_track[1])
+    y_stub = stubs["y"][0]
+    box(top, "met2", y_stub.left, y_stub.top, y_stub.right, y_track[1])
+
+    # ground the sum track's south side between its stubs, tied up between two bottom dummies
+    ground_south = (stubs["sum"][1].right + SPACE, stubs["sum"][2].left - SPACE)
+    box(top, "met2", ground_south[0], vcm_track[0], ground_south[1], vcm_track[1])
+    via2(top, origin.x + (c1["columns"][2][1] + c1["columns"][3][0]) / 2, sum(vcm_track) / 2)
+
+    # run the hub under C1's east dummies, vssa | y | vssa | sum | vssa, with the sheet above
+    pitch = LINE + SPACE
+    hub = {"ground_west": sum_x - 3 * pitch, "y": sum_x - 2 * pitch, "ground_middle": sum_x - pitch,
+           "sum": sum_x, "ground_east": sum_x + pitch}
+    box(top, "met2", y_stub.left, y_track[0], hub["y"] + LINE / 2, y_track[1])
+    box(top, "met2", y_stub.right + 0.145, ground_mid[0], hub["ground_middle"] + LINE / 2, ground_mid[1])
+    lines = {
+        "ground_west": (ground_top[0], height - 1.9),
+        "y": (y_track[0], height),
+        "ground_middle": (ground_mid[0], height - 1.9),
+        "sum": (sum_track[0], height),
+        "ground_east": (sum_track[0], strap_y - 0.45),
+        "ground_east_upper": (strap_y + 0.45, height - 1.9),
+    }
+    for name, (low, high) in lines.items():
+        x = hub[name.replace("_upper", "")]
+        box(top, "met2", x - LINE / 2, low, x + LINE / 2, high)
+
+    # shield y from e1b's driver down the west side of S_x
+    shield_x = y_stub.left - 0.415 - LINE
+    box(top, "met2", shield_x, ground_top[0], hub["ground_west"] + LINE / 2, ground_top[1])
+    box(top, "met2", shield_x, ports["deb"]["selb"].top + 0.17, shield_x + LINE, ground_top[1])
+
+    # tie the vssa lines to the dummy sheet between dummy rows, clear of capm
+    for name in ("ground_west", "ground_middle", "ground_east"):
+        for y in (dummy_gaps[0], dummy_gaps[2]):
+            via2(top, hub[name], y)
+    for name in ("ground_west", "ground_middle"):
+        via2(top, hub[name], dummy_gaps[1])
+
+    # drop C1's strap east of the dummies, join it to the hub and run sum on met1 into the OTA's inn
+    island = (drop[0], strap_y - 0.35, drop[0] + drop[1], strap_y + 0.35)
+    via_stack(top, "met1", "met4", *island)
+    box(top, "met2", sum_x - LINE / 2, strap_y - 0.15, island[2], strap_y + 0.15)
+    inn_x, inn_y = ota_at["inn"]
+    box(top, "met1", island[0], inn_y - 0.16, island[0] + 0.3, island[1])
+    box(top, "met1", island[0], inn_y - 0.16, inn_x + 0.48, inn_y + 0.16)
+    via1(top, inn_x + 0.35, inn_y - 0.16, inn_y + 0.16)
+
+    # take vcm up the gap to the OTA's inp and the north edge
+    inp_x, inp_y = ota_at["inp"]
+    box(top, "met2", vcm_x - LINE / 2, vcm_track[0], vcm_x + LINE / 2, height)
+    via2(top, vcm_x, inp_y)
+    box(top, "met3", vcm_x - PATCH / 2, inp_y - 0.2, inp_x + 0.2, inp_y + 0.2)
+
+    # take out up the gap and east along the north edge to the OTA's out
+    out_stub = ports["hout"]["a"]
+    box(top, "met2", out_stub.left, out_stub.top, out_stub.right, height)
+    trunk = (height - 1.38, height - 0.98)
+    east = ota_at["out"][0] - 0.6
+    box(top, "met2", out_stub.left, trunk[0], east + PATCH / 2, trunk[1])
+    via2(top, east, sum(trunk) / 2)
+    box(top, "met3", east - TRUNK / 2, ota_at["out"][1] - 0.2, east + TRUNK / 2, trunk[1])
+
+    # take the sheet's and the shields' vssa under vcm and out to the OTA's bottom rail
+    tie = (y_track[0], y_track[0] + TRACK)
+    via1(top, hub["ground_east"], *tie)
+    box(top, "met1", hub["ground_east"], tie[0], row_end + 0.77, tie[1])
+    box(top, "met1", row_end + 0.27, 1.5, row_end + 0.77, tie[1])
+
+    # join the hold switches' gates: sholdb on met2 along the edge, shold over it on met3
+    low_hold = ports["hsum"]["onb"], ports["hout"]["onb"]
+    box(top, "met2", low_hold[0].left, 0, low_hold[1].right, 0.3)
+    high_hold = [centre(ports[name]["on"]) for name in ("hsum", "hout")]
+    for x in high_hold:
+        via2(top, x, 0.69)
+    box(top, "met3", high_hold[0] - PATCH / 2, 0.5, high_hold[1] + PATCH / 2, 0.88)
+
+    # ground a met5 plate over C1, the summing-node drop, the OTA's input pair and the switches
+    # Via4 lands on dummy top plates, which are tied to the vssa sheet.
+    pair_east = row_end + ota_ports["pair"][0] + 0.5
+    shield = db.Region(db.Box(0, nm(sheet_bottom), nm(pair_east), nm(height)))
+    shield += db.Region(db.Box(nm(ports["sx"]["vssa"].left), 0, nm(row_end), nm(sheet_bottom)))
+    region(top, "met5", shield.merged())
+    for column, row_index in ((0, 0), (0, 3), (3, 3), (3, 0)):
+        middle_x = origin.x + sum(c1["columns"][column]) / 2
+        middle_y = origin.y + sum(c1["rows"][row_index]) / 2
+        cuts(top, "via4", middle_x - 0.75, middle_y - 0.75, middle_x + 0.75, middle_y + 0.75)
+
+    top.flatten(True)
+
+    # label the ports at the edges
+    labels = [
+        ("met1", "vdda", row_end + 40.0, height - 0.8),
+        ("met1", "vssa", row_end + 40.0, 0.8),
+        ("met2", "sum", hub["sum"], height - 0.15),
+        ("met2", "y", hub["y"], height - 0.15),
+        ("met2", "out", out_x, height - 0.15),
+        ("met2", "vcm", vcm_x, height - 0.15),
+        ("met3", "ibo", ota_at["ibias"][0], height - 0.3),
+        ("met3", "pd", ota_at["pd"][0], height - 0.3),
+        ("met3", "pdb", ota_at["pdb"][0], height - 0.3),
+        ("met2", "vr", 0.15, sum(vr_bus) / 2),
+        ("met1", "cx", 0.15, plate_lines["dcx"].center().y),
+        ("met1", "cr", 0.15, plate_lines["dcr"].center().y),
+    ]
+    labels += [("met2", net, centre(ports[name][port]), 0.15) for name, port, net in GATES]
+    for layer, text, x, y in labels:
+        label(top, layer, text, x, y)
+    return top, labels
+
+
+COLOURS = {
+    "nwell": (0xb0b0b0, 1), "diff": (0x2ca02c, 5), "tap": (0x1a6b1a, 5), "poly": (0xd62728, 9),
+    "li": (0x8c564b, 13), "met1": (0x1f77b4, 10), "met2": (0xc71585, 11), "met3": (0x17becf, 12),
+    "met4": (0xff7f0e, 13), "met5": (0xbcbd22, 1), "capm": (0x6b3d12, 1), "rpm": (0x9467bd, 1),
+}
+
+
+def picture(gds, png, pixels=600):
+    """Write a small PNG of a GDS file, a few layers in fixed colours."""
+    import klayout.lay as lay
+    view = lay.LayoutView()
+    view.load_layout(str(gds), False)
+    view.clear_layers()
+    for name, (colour, pattern) in COLOURS.items():
+        node = lay.LayerPropertiesNode()
+        node.source = f"{LAYERS[name][0]}/{LAYERS[name][1]}@1"
+        node.fill_color = colour
+        node.frame_color = colour
+        node.dither_pattern = pattern
+        node.name = name
+        view.insert_layer(view.end_layers(), node)
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
+    view.max_hier()
+    view.zoom_fit()
+    bounds = view.active_cellview().cell.dbbox()
+    view.save_image(str(png), pixels, max(100, int(pixels * bounds.height() / bounds.width())))
+
+
+def main(argv):
+    arguments = list(argv[1:])
+    pictures = None
+    if "--png" in arguments:
+        index = arguments.index("--png")
+        pictures = pathlib.Path(arguments[index + 1])
+        del arguments[index:index + 2]
+    folder = pathlib.Path(arguments[0] if arguments else "build/layout")
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # draw the core and the C2 arrays
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell, _ = integrator(layout)
+    written = [(layout, cell)] + [c2_array(units) for units in (32, 40, 48)]
+    paths = []
+    for target, top in written:
+        path = folder / f"{top.name}.gds"
+        target.write(str(path))
+        size = top.dbbox()
+        print(f"wrote {path}: {size.width():.2f} x {size.height():.2f} um")
+        paths.append(path)
+
+    # draw pictures when asked
+    if pictures is not None:
+        pictures.mkdir(parents=True, exist_ok=True)
+        for path in paths:
+            png = pictures / f"{path.stem}.png"
+            picture(path, png)
+            print(f"wrote {png}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)
