@@ -1,5 +1,5 @@
 conversion at a quarter of C1
-.param vr_volts=0.3 tdelay=0.5n t_pd=2u t_start=8u
+.param vr_volts=0.3 tdelay=0.5n t_pd=2u t_start=8u t_up=1
 .include benches/include/converter.inc
 
 * dC = C1/4 as one C1 unit
@@ -10,7 +10,7 @@ set num_threads=1
 save v(start) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(ovf) i(vdda)
 tran 5n 120u
 .include benches/include/readout.inc
-let x_in = 64*(@c.xdc1.c1[capacitance])/(@c.xdut.xcore.xint.xc1.xu11.c1[capacitance] + @c.xdut.xcore.xint.xc1.xu22.c1[capacitance] + @c.xdut.xcore.xint.xc1.xu12.c1[capacitance] + @c.xdut.xcore.xint.xc1.xu21.c1[capacitance])
+let x_in = 64*(@c.xdc1.c1[capacitance])/(4*@c.xc1ref.c1[capacitance])
 print x_in
 .endc
 .end

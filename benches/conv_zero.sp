@@ -1,5 +1,5 @@
 conversion at zero difference
-.param vr_volts=0.3 tdelay=0.5n t_pd=2u t_start=8u
+.param vr_volts=0.3 tdelay=0.5n t_pd=2u t_start=8u t_up=1
 .include benches/include/converter.inc
 
 .control

@@ -1,5 +1,5 @@
 code against the controller's output delay
-.param vr_volts=0.3 tdelay=0.1n t_pd=2u t_start=8u
+.param vr_volts=0.3 tdelay=0.1n t_pd=2u t_start=8u t_up=1
 .include benches/include/converter.inc
 
 * dC = 3 C1/4 as three C1 units

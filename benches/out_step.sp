@@ -1,5 +1,5 @@
 integrator output steps at the mode changes
-.param vr_volts=0.3 tdelay=0.5n t_pd=2u t_start=8u
+.param vr_volts=0.3 tdelay=0.5n t_pd=2u t_start=8u t_up=1
 .include benches/include/converter.inc
 
 * dC = 3 C1/4 as three C1 units
@@ -27,8 +27,8 @@ meas tran vr_avg avg v(vr) from=20u to=$&tacc
 
 * expected steps from the instances' own capacitances
 let cdc = @c.xdc1.c1[capacitance] + @c.xdc2.c1[capacitance] + @c.xdc3.c1[capacitance]
-let c1 = @c.xdut.xcore.xint.xc1.xu11.c1[capacitance] + @c.xdut.xcore.xint.xc1.xu22.c1[capacitance] + @c.xdut.xcore.xint.xc1.xu12.c1[capacitance] + @c.xdut.xcore.xint.xc1.xu21.c1[capacitance]
-let c2 = 40*@c.xdut.xc2.xu00.c1[capacitance]
+let c1 = (4*@c.xc1ref.c1[capacitance])
+let c2 = 40*@c.xc2ref.c1[capacitance]
 let step_acc_mv = (out_acc - out_phi1)*1e3
 let step_half_mv = (out_acc - out_half)*1e3
 let step_ext_mv = (out_half - out_ext)*1e3

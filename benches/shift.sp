@@ -1,6 +1,6 @@
 conversion for the code-shift checks
 * benches/shift.py runs this deck three times side by side, with C2 or VR changed.
-.param vr_volts=0.3 tdelay=0.5n t_pd=2u t_start=8u
+.param vr_volts=0.3 tdelay=0.5n t_pd=2u t_start=8u t_up=1
 .include benches/include/converter.inc
 
 * dC = 3 C1/4 as three C1 units

@@ -1,7 +1,7 @@
 switch charge per cycle in the integrator loop
 * With dC = 0 the only charge that reaches C2 each cycle is what the summing-node switches
 * leave behind, so OUT's drift per accumulation cycle times C2 is the net injected charge.
-.param vr_volts=0.3 tdelay=0.5n t_pd=2u t_start=8u
+.param vr_volts=0.3 tdelay=0.5n t_pd=2u t_start=8u t_up=1
 .include benches/include/converter.inc
 
 .control
@@ -18,7 +18,7 @@ let t_last = tacc + 45u - 20n
 let vc2 = v(xdut.out) - v(cs)
 meas tran out_first find vc2 at=$&t_first
 meas tran out_last find vc2 at=$&t_last
-let c2 = 40*@c.xdut.xc2.xu00.c1[capacitance]
+let c2 = 40*@c.xc2ref.c1[capacitance]
 let q_cycle_fc = c2*(out_last - out_first)/40*1e15
 print q_cycle_fc
 .endc

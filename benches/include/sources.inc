@@ -4,7 +4,7 @@
 .include cells/alr_analog.spice
 .include benches/include/controller.inc
 
-* Each bench sets vr_volts, tdelay, t_pd and t_start.
+* Each bench sets vr_volts, tdelay, t_pd, t_start and t_up (PD rising again, past the end if never).
 
 * integration settings
 * XSPICE bridges would cut trtol to 1, which doubles the run time, so xtrtol restores it.
@@ -28,7 +28,7 @@ cvcm vcm 0 10n
 * clock, power-down and start through 50 Ohm
 vclk clk_src 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
 rclk clk_src clk 50
-vpd pd_src 0 pwl(0 {vdd} {t_pd} {vdd} {t_pd+2n} 0)
+vpd pd_src 0 pwl(0 {vdd} {t_pd} {vdd} {t_pd+2n} 0 {t_up} 0 {t_up+2n} {vdd})
 rpd pd_src pd 50
 vstart start_src 0 pwl(0 0 {t_start} 0 {t_start+2n} {vdd} {t_start+2u} {vdd} {t_start+2u+2n} 0)
 rstart start_src start 50
