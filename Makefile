@@ -56,7 +56,7 @@ clean:
 # runs outside the sign-off
 CORNERS := tt,slow,fast
 RUNS := signoff sim benches/runs.toml
-.PHONY: sw-charge sw-ron ctrl-delay out-step phases cmp-hold ctrl-cosim crossings
+.PHONY: sw-charge sw-ron ctrl-delay out-step phases cmp-hold ctrl-cosim crossings conv-ref conv-top
 sw-charge: build
 	$(RUNS) sw_charge --corner $(CORNERS) -j 3
 
@@ -85,3 +85,11 @@ crossings: build
 	@for bench in $(CROSSING_BENCHES); do \
 	  signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) -j 5 || exit 1; \
 	done
+
+# conv_q3 at reltol 1e-5, the reference for the sign-off's tolerances (about an hour a corner)
+conv-ref: build
+	$(RUNS) conv_q3_ref --corner $(CORNERS) -j 3
+
+# one conversion near full scale with VR at 0.35 V, where S_x's leak is largest
+conv-top: build
+	$(RUNS) conv_top --corner fast

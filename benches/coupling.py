@@ -105,10 +105,10 @@ def main(argv):
         for victim in VICTIMS:
             print(f"c_{net}_{victim}_ff = {between(pairs, net, victim) * 1e15:.5f}")
     net, total = worst(pairs, ports, SWITCHING, own=False)
-    print(f"worst_net = {net}")
+    print(f"worst_net: {net}")
     print(f"coupling_ff = {total:.5f}")
     net, total = worst(pairs, ports, SWITCHING, own=True)
-    print(f"worst_own_gate = {net}")
+    print(f"worst_own_gate: {net}")
     print(f"own_gate_ff = {total:.5f}")
 
     # C1's plate wiring to the summing node

@@ -12,7 +12,7 @@ xdc3 cs cx sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
 set num_threads=1
 save i(vdda) v(xdut.out) v(vcm) v(acc) v(pd)
 * The clock keeps running with PD high, as it must for the wake-up count.
-tran 5n 60u
+tran 5n 60u 0 50n
 let vhalf = 0.5*@vdda[dc]
 
 * Check that the conversion was accumulating with OUT above VCM when PD rose
@@ -24,9 +24,10 @@ meas tran vcm_at_pd find v(vcm) at=$&t_before
 let out_above_vcm_mv = (out_at_pd - vcm_at_pd)*1e3
 let accumulating = acc_at_pd gt vhalf
 
-* current and hold 5 us after PD rose
+* current and hold 5 us after PD rose, over four whole clock periods so that the charge
+* the running clock couples into the held nodes cancels
 let t_from = t_pd_up + 5u
-let t_to = t_pd_up + 9.5u
+let t_to = t_pd_up + 9u
 meas tran iavg avg i(vdda) from=$&t_from to=$&t_to
 let err = abs(v(xdut.out) - v(vcm))
 meas tran errmax max err from=$&t_from to=$&t_to

@@ -7,7 +7,7 @@ xota vdda vssa vcm sum out ibo pd pdb alr_ota
 * summing-node switches
 * The two dummy widths are trimmed against each other, see alr_sumsw.
 xsfb sum out sfb sfbb vdda vssa alr_sumsw wd=3.0
-xsx sum y sx sxb vdda vssa alr_sumsw wd=3.3
+xsx sum y sx sxb vdda vssa alr_sumsw wd=3.14
 
 * power-down hold
 * Both sit at VCM whenever they switch, so small NMOS-sized gates are enough.

@@ -70,6 +70,9 @@ xout y sharp vdd vss alr_phases_inv
 .ends
 
 * static latch, transparent while en is high
+* Its store node carries about 20 fF of MIM. With only its gates' 2 fF, the mode latches
+* and the pp latch were seen to flip together in single 0.4 ns steps of a conversion
+* at the default tolerances, see doc/design_notes.rst.
 .subckt alr_phases_latch d en enb q qb vdd vss
 xmni d en store vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum pass gate
 xmpi d enb store vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum pass gate
@@ -77,6 +80,7 @@ xq q store vdd vss alr_phases_inv
 xqb qb q vdd vss alr_phases_inv
 xmnf qb enb store vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum keeper gate
 xmpf qb en store vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum keeper gate
+xcs store vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ about 20 fF: store holds its state through a coupled kick or a large time step
 .ends
 
 * break-before-make select pair
@@ -121,6 +125,8 @@ xn2d n2b n2d vdda vssa alr_phases_delay rl=150 cw=7
 * Hold the plate phase from phi2 delayed to phi1 delayed
 xpps ppb n2d pp vdda vssa alr_phases_nor2
 xppr pp n1d ppb vdda vssa alr_phases_nor2
+xcpp pp vssa sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ about 20 fF each, as the mode latches' stores
+xcppb ppb vssa sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * Open the mode latches late in phi1
 * en is taken two gates after n1d so that the plate phase has ended before

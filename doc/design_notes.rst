@@ -86,6 +86,16 @@ The two dummies cancel each other's width
    With S_fb's dummy at 1.58 um and S_x's at 1.865 um, ``make sw-charge`` reads -0.050 fC
    at tt, +0.030 fC at slow and -0.083 fC at fast (schematic, reltol 1e-4 with Gear).
 
+S_x leaked C2's charge in phi1 at fast near full scale
+   S_x was an nfet_01v8_lvt of L = 0.15 um with its source on Y. With VR at 0.35 V and the
+   input near full scale, Y falls to about 0.05 V, and the open switch's subthreshold
+   current at ff and 85 C took about 0.1 fC from C2 per phi1 (``sw_leak``: 0.099 fC at
+   fast, schematic). S_x and S_fb are now nfet_01v8 of W = 6 um and L = 0.25 um, with their
+   dummies on the same device: ``sw_leak`` reads 0.00089, 0.00077 and 0.0026 fC per phi1 at
+   tt, slow and fast, and ``sw_ron`` 415, 765 and 341 Ohm (schematic, ``signoff sim`` of
+   those benches). Row y_leak bounds the figure at 0.058 fC per phi1, which is the plan's
+   7.5 fC over 128 phases.
+
 The first switch-charge bench read VCM's drift as charge
    Reading OUT against ground over 40 cycles included VCM settling through its 1 kOhm and
    10 nF after the wake-up. The bench now reads OUT against the summing node, which is
@@ -162,6 +172,51 @@ Delay spread from res and cap corners moving together
 Slow RC ramps into plain inverters
    The RC ramps gave slow, unclean edges, and in one run the CX and CR selects pulsed
    during phi1. Every long delay now ends in a Schmitt trigger.
+
+A Schmitt trigger cost 350 Newton iterations an edge
+   The Schmitt triggers at the ends of the RC delays regenerated in a few ps, and each of
+   their edges took ngspice about 350 Newton iterations, which made the phase generator
+   the larger part of a conversion's run time. The ramps now pass two plain inverters,
+   whose first squares an 8 ns ramp to under 1 ns. The selects' pulses of the earlier
+   entry came from gating that was changed since (break-before-make pairs, plate phase
+   held in the pp latch): ``phases`` counts no glitch at tt, slow and fast with the plain
+   inverters. The delays were lengthened (n1d and n2d from 85 to 150 kOhm of
+   res_high_po) to give back the gate delay that the Schmitt triggers had added.
+
+S_x opened inside the comparator's decision at fast
+   S_x opened 0.04 ns after the strobe at fast, inside the StrongARM's 0.64 ns decision,
+   and its kick of about -16 mV on OUT moved every code edge by about 0.2 LSB. The clock
+   delay that times S_x's opening from the strobe was lengthened (clkdelay's
+   res_high_po from 32 to 100 kOhm). ``phases`` now runs a comparator on the strobe and
+   prints the margin between its decision and S_x opening: 2.68, 3.29 and 2.55 ns at tt,
+   slow and fast, and S_x opens 1.62, 1.56 and 1.76 ns after the latch's window closes
+   (schematic, ``signoff sim`` of ``phases``). Row sx_after_decision holds the margin above
+   zero.
+
+Layout of the integrator core
+-----------------------------
+
+Magic counted C1's top-plate metal as a second capacitor
+   Magic's extraction counts met4 over met3 (about 0.084 fF/um2, more at met4 edges) even
+   where the MIM's capm lies between, so a full met4 plate over a C1 unit read about
+   2.5 fF more than the device. C1 takes its top plates through one via3 pad in each
+   unit's inner corner and a narrow met4 strap, and the extracted wiring on C1's plates to
+   the summing node is 0.94 fF (``c1_wiring_ff`` of the ``coupling`` bench). The C2 units
+   and the Miller capacitor keep full plates, where the same excess (about 4% on each
+   unit) scales C2 as a whole and moves no code.
+
+Magic's full DRC crashed at some placements of C1
+   With C1's dummy ring 5 to 20 nm from the cell's north edge, Magic's DRC ended in a
+   segmentation fault on the flattened cell. C1 sits 50 nm clear of the edge, where the
+   run finishes with no error.
+
+Magic took a met3 trunk as unrelated metal beside the Miller capacitor
+   The OTA's out trunk on met3 joins the Miller capacitor's bottom plate, but Magic
+   applies capm.11 to it as to unrelated met3. The trunk keeps 1.44 um from capm.
+
+A narrow top-plate strap across the C2 gap broke met4.5a
+   C2's top-plate straps are 3.2 um wide, so Magic takes them as part of the wide plates;
+   a narrower strap across the 0.84 um gap fails met4.5a.
 
 Controller
 ----------

@@ -105,7 +105,7 @@ name a make target; a run that has not been made yet says so.
      - moderate
      - The preamp stores its input offset in phi1, which also cancels the OTA's offset.
      - ``cmp_offset`` at slow with 30 seeds, ``conv_q3`` with 5 seeds at tt
-     - phi2 phase margin 90.2 deg at slow; code 48 at slow; S_fb and S_x 699 Ohm at slow0
+     - comparator input offset sigma 0.54 mV at slow over 30 seeds; code 48 in all five seeds at tt
 
 Second review
 -------------
@@ -143,3 +143,64 @@ A second reading of the plan raised two more cases.
        flip-flop set asynchronously by PD.
      - ``make ctrl-structure`` proves it on the synthesised netlist
      - passes (row registered_modes, 0 decoded outputs); the self-test with a decoded rst fails it as it must
+
+Review of the first build
+-------------------------
+
+A review of the first build on transistors, by the same method, found five faults. The
+results name their runs; "schematic" and "extracted" say which netlist of the integrator
+core they simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 20 12
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Result
+   * - B1
+     - S_x, an nfet_01v8_lvt of L = 0.15 um with its source on Y, leaks C2's charge in
+       phi1 at fast when Y falls to about 0.05 V (x = 63, VR = 0.35 V): about a hundredfold
+       more than at VCM, up to 3.5 LSB low near full scale.
+     - serious
+     - S_x and S_fb are nfet_01v8 of W = 6 um, L = 0.25 um, with their dummies on the same
+       device and retrimmed against each other. Ron at slow stays under 1 kOhm.
+     - ``sw_leak`` (row y_leak, every corner), ``sw_ron`` (row switch_ron), ``make
+       sw-charge``, and one conversion near full scale at fast with VR = 0.35 V
+       (``conv_top`` in benches/runs.toml, outside CI)
+     - TBD-B1
+   * - B2
+     - ``pd_leak`` held PD high from the start, so the operating point had the bias off
+       whether or not its PD clamps existed, and OUT started at VCM.
+     - serious
+     - ``pd_leak`` lets PD fall, starts a conversion at 3C1/4 and raises PD in phi2 of the
+       30th accumulation, with OUT about 160 mV above VCM; it reads the current and the
+       hold from 5 to 9 us later, over four whole clock periods.
+     - ``pd_leak`` at every corner (rows pd_bias_off, pd_hold and pd_during_accumulation);
+       the planted fault bias_no_pd_clamp (tests/faults/bias_no_pd_clamp.patch)
+     - TBD-B2
+   * - B3
+     - At fast S_x opened 0.04 ns after the strobe, inside the StrongARM's 0.64 ns decision,
+       and its -16 mV kick on OUT moved every code edge by about 0.2 LSB.
+     - moderate
+     - The clock delay that times S_x's opening from the strobe is longer (res_high_po of
+       100 kOhm for 32).
+     - ``phases`` at every corner, with a comparator on the strobe (row sx_after_decision)
+     - TBD-B3
+   * - B4
+     - No row required OVF = 0 inside the range, so an OVF stuck at 1 passed everything.
+     - moderate
+     - Row no_overflow_in_range holds conv_q3's OVF at 0.
+     - ``conv_q3`` at every corner
+     - TBD-B4
+   * - B5
+     - Two device comments in the OTA disagreed with their sizes, and the R10 result
+       repeated R1's.
+     - minor
+     - Comments give 16 um2 for the input pair and a quarter unit for xmnb3; R10 gives the
+       comparator's offset.
+     - read against the netlist
+     - corrected

@@ -32,7 +32,7 @@ CUT_ABOVE = {"li": "mcon", "met1": "via", "met2": "via2", "met3": "via3", "met4"
 # S_fb and S_x dummy widths in um, trimmed against each other (benches/sw_charge.sp)
 # Keep them equal to the wd values in cells/alr_integrator.spice, or LVS fails.
 DUMMY_FEEDBACK = 3.0
-DUMMY_TRANSFER = 3.3
+DUMMY_TRANSFER = 3.14
 
 MIM_PLATE = 0.14     # met3 beyond capm
 MIM_VIA_GAP = 0.14   # via3 to capm edge, inside and outside

@@ -19,9 +19,11 @@ def run(name):
         coupling.main(["coupling.py", str(CASES / name)])
     figures = {}
     for line in output.getvalue().splitlines():
-        if " = " in line:
-            key, text = line.split(" = ")
-            figures[key] = text
+        for mark in (" = ", ": "):
+            if mark in line:
+                key, text = line.split(mark, 1)
+                figures[key] = text
+                break
     return figures
 
 
