@@ -6,7 +6,7 @@ CONFIG := signoff/alrslope.toml
 SIM := signoff sim $(CONFIG)
 RUNS := build/runs
 
-.PHONY: all build cells-check layout demo test unit script-test signoff pending clean
+.PHONY: all build cells-check layout layout-png demo test unit script-test signoff pending clean
 
 all: build
 
@@ -19,6 +19,10 @@ PYTHON_EXE ?= python3
 layout:
 	@mkdir -p build/layout
 	$(PYTHON_EXE) layout/alr_core.py build/layout
+
+# the committed pictures of the drawn cells
+layout-png:
+	$(PYTHON_EXE) layout/alr_core.py build/layout --png doc/layout
 
 # check the generated C2 netlists against their generator
 cells-check:

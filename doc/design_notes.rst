@@ -59,6 +59,18 @@ Default tolerances were too loose for the integrator's charge
    default reltol still let latches flip (next entries), so the conversion benches run
    Gear at reltol 1e-4 (benches/include/sources.inc).
 
+C1 and C2 lost their names in the extracted core
+   The conversion decks printed 64·dC/C1 from C1's devices by name, which the extraction
+   renumbers. The decks now hold one reference unit of C1's and one of C2's size with both
+   plates on ground (a unit left floating made the matrix singular), and divide by those.
+
+pd_leak read a negative supply current
+   With PD raised during accumulation, the current read from 5 to 9.5 us later was
+   -0.08 nA at tt: the clock keeps running with PD high, and the charge it couples into
+   the held nodes does not cancel over 4.5 periods. Read over four whole periods (5 to
+   9 us after PD rose) the current is +0.87 nA at tt and +7.2 nA at fast, falling to
+   0.58 nA and 4.6 nA 40 us later (schematic, a longer copy of the deck).
+
 A single C2 bench with three converters was too slow
    Three converters with their controllers in one d_cosim instance ran for more than
    25 CPU-minutes without finishing. ``c2_shift`` is now a command bench
@@ -96,6 +108,15 @@ S_x leaked C2's charge in phi1 at fast near full scale
    those benches). Row y_leak bounds the figure at 0.058 fC per phi1, which is the plan's
    7.5 fC over 128 phases.
 
+The larger switch left 0.26 fC a cycle until its dummy was retrimmed
+   The new S_x and S_fb carry about 3.3 times the old channel charge, and with the
+   dummies at 3.0 um (S_fb) and 3.3 um (S_x) ``sw_charge`` read +0.256, +0.267 and
+   +0.433 fC a cycle at tt, slow and fast; a conversion at 3C1/4 then sat 0.1 LSB from a
+   code edge. S_x's dummy at 3.6 and 3.9 um read +0.838 and +1.379 fC at tt (+0.669 and
+   +1.144 fC at slow and fast for 3.6 um), about 1.9 fC per um at tt. S_x's dummy is now
+   3.14 um, which the slopes put at -0.04, +0.05 and +0.05 fC a cycle (schematic runs of
+   ``make sw-charge`` with the dummy changed in a copy of the project).
+
 The first switch-charge bench read VCM's drift as charge
    Reading OUT against ground over 40 cycles included VCM settling through its 1 kOhm and
    10 nF after the wake-up. The bench now reads OUT against the summing node, which is
@@ -106,7 +127,32 @@ Latches settled in the wrong state at large time steps
    while closed, in one 0.4 ns step just as S_fb closed. S_x then closed in phi1 for 8 ns
    and discharged C2 by 206 mV, and the conversion ended at code 20. Neither input had
    moved, and a run with other tolerances did not flip, so the flip was numerical. The
-   conversion benches now run at reltol 1e-4 with Gear integration.
+   conversion benches first ran at reltol 1e-4 with Gear integration, which cost 11.7
+   CPU-minutes a conversion on the schematic and did not finish a conversion on the
+   extracted core within the sign-off's 30 minutes, with eight runs sharing the cores.
+
+   The stores had only their gates' 2 fF or so. In a step much longer than a latch's
+   regeneration time the capacitors' companion conductance C/h is small against the
+   inverters' gm, so a stored state and its opposite both solve the step's equations, and
+   Newton's first update, with many nodes moving at once, can land the latch in either.
+   Each store of the five mode latches and both nodes of the pp latch now carry about
+   20 fF of MIM, and the conversion decks bound the step at 50 ns and run Gear at the
+   default reltol with bypass. Plain ngspice runs of conv_q3's deck at tt on the
+   extracted core (before S_x's dummy was retrimmed, so the input sat 0.1 LSB from a code
+   edge), each with eight runs sharing the eight cores:
+
+   - without the capacitors, Gear, bypass, 50 ns: code 47; the residue traces show a
+     constant 1 mV offset from the 24th cycle on, not a flip;
+   - with them, 50 ns and 20 ns: code 48; 5 ns (the default): code 48;
+   - with them and the KLU solver: code 47, the same 1 mV offset;
+   - with them and a 100 ns bound: the comparator's SR latch settled low with OUT 121 mV
+     above VCM in the 117th cycle, code 29; so the bound stays at 50 ns;
+   - trapezoidal integration with them: the conversion ended after 81.5 us at code 1.
+
+   The 1 mV spread between solvers is reltol's 1e-3 of OUT, and it moved the code only
+   because S_x's untrimmed dummy had put the input 0.1 LSB from a code edge. With the
+   dummy retrimmed (next section) the runs of ``make conv-ref`` hold conv_q3's codes
+   against reltol 1e-5 at every corner, recorded in the CPU-time entry below.
 
 Comparator
 ----------

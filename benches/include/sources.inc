@@ -9,10 +9,11 @@
 * integration settings
 * XSPICE bridges would cut trtol to 1, which doubles the run time, so xtrtol restores it.
 * Gear integration damps the ringing that trapezoidal integration leaves after logic edges.
-* bypass skips idle devices. The conversion decks bound the step at 50 ns (tran's fourth
-* argument); with steps of 100 ns the comparator's latch was seen to settle in the wrong
-* state. Codes against reltol 1e-5 are recorded in doc/design_notes.rst.
-.options xtrtol=7 method=gear bypass=1
+* KLU solves the matrix, and bypass skips idle devices. The conversion decks bound the
+* step at 50 ns (tran's fourth argument); with steps of 100 ns the comparator's latch was
+* seen to settle in the wrong state. Codes against reltol 1e-5 are recorded in
+* doc/design_notes.rst.
+.options xtrtol=7 klu method=gear bypass=1
 
 * supplies
 vdda vdda 0 {vdd}

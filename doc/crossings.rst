@@ -1,0 +1,130 @@
+Crossings of the specification's ranges
+=======================================
+
+Each block's shortest bench ran once at the crossings that the specification's ranges allow,
+beyond the sign-off's three corners: ``make crossings`` (benches/crossings.toml), at commit
+bc041fc, on the schematic. The sign-off's corners pair slow devices with cold, low supply and
+high res and cap, and fast devices with hot, high supply and low res and cap; these cases
+cross them.
+
+========== ======= ====== ===== ========= =========================================
+Name       Process Supply Temp  Res, cap  Reason
+========== ======= ====== ===== ========= =========================================
+ss_hot     ss      1.62 V 85 C  high      slow devices with the most leakage
+ff_cold    ff      1.98 V -20 C low       fastest edges, least leakage
+ff_hot_low ff      1.62 V 85 C  low       fast devices with the least headroom
+ss_rc_low  ss      1.62 V -20 C low       slow devices with short RC delays
+ff_rc_high ff      1.98 V 85 C  high      fast devices with long RC delays
+========== ======= ====== ===== ========= =========================================
+
+Every row held at every crossing; no block was mended and no case was added to
+signoff/pending. The bold figure of each row is its worst.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 11 11 11 11 11
+
+   * - Row (bench.figure)
+     - Limit
+     - ss_hot
+     - ff_cold
+     - ff_hot_low
+     - ss_rc_low
+     - ff_rc_high
+   * - Bias start-up, us (bias_start.settle_us)
+     - at most 8
+     - **0.64**
+     - 0.47
+     - 0.52
+     - 0.54
+     - 0.57
+   * - OTA DC gain, dB (ota_ac.gain_db)
+     - at least 76
+     - 106.5
+     - 109.6
+     - **104.3**
+     - 110.6
+     - 105.9
+   * - OTA phase margin, deg (ota_loop.pm_deg)
+     - at least 60
+     - 84.0
+     - 79.4
+     - 77.7
+     - **74.7**
+     - 88.3
+   * - S_fb and S_x Ron, Ohm (sw_ron.ron_sum_ohm)
+     - at most 1000
+     - **883**
+     - 233
+     - 709
+     - 765
+     - 341
+   * - Drive switch Ron from VR, Ohm (sw_ron.ron_drive_vr_ohm)
+     - at most 1500
+     - **908**
+     - 347
+     - 671
+     - 699
+     - 470
+   * - Charge through the open S_x per phi1, fC (sw_leak.q_phi1_fc)
+     - at most 0.058
+     - 0.0012
+     - 0.0010
+     - 0.0024
+     - 0.0008
+     - **0.0026**
+   * - Non-overlap gap, ns (phases.gap_ns)
+     - at least 3
+     - 17.7
+     - **11.0**
+     - 11.3
+     - 12.3
+     - 19.5
+   * - Switch closed to plate moving, ns (phases.plate_lead_ns)
+     - at least 3
+     - 16.2
+     - **7.5**
+     - 9.0
+     - 10.1
+     - 13.5
+   * - Strobe ahead of S_fb closing, ns (phases.strobe_lead_ns)
+     - at least 5
+     - 22.4
+     - **13.5**
+     - 14.4
+     - 15.8
+     - 23.6
+   * - Plate selects moving with the wrong switch closed (phases.glitch)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - S_x opening after the decision, ns (phases.sx_margin_ns)
+     - at least 0
+     - 3.36
+     - **2.01**
+     - 2.35
+     - 2.33
+     - 3.57
+   * - Comparator decision for 1 mV, ns (cmp_speed.resolve_ns)
+     - at most 3
+     - **1.47**
+     - 0.57
+     - 1.00
+     - 1.41
+     - 0.66
+   * - Preamp gain from OUT (cmp_speed.gain_preamp)
+     - at least 8
+     - 14.6
+     - 13.8
+     - **11.8**
+     - 12.8
+     - 15.8
+
+The closest approach is S_fb and S_x's on-resistance at ss_hot, 883 Ohm against 1 kOhm:
+hot slow devices at 1.62 V have the least overdrive at VCM. The conversions themselves were
+not run at the crossings; each takes several CPU-minutes, and the blocks whose figures set
+the code (OTA gain and settling, switch charge and leak, comparator speed and the phases'
+order) hold here with the margins above.

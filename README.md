@@ -18,19 +18,35 @@ VCM and neither the OTA's offset nor the parasitics move charge into C2.
 ```
              VR  VSSA                                 VDDA   PD
               |   |                                    |     |
- CX <----[drive: CX, CR]                        +------+-----+------+
- CR <----                                       | bias: beta        |--> OTA, comparator
-                                                | multiplier, start |
- CS o-----------------+ sum                     +-------------------+
-                      |
- C1 (4 units) --||----+--[S_x: phi2]-- Y --||-- OUT
- [drive: E1a, E1b]    |                   C2 (40 units)
-         VCM --[+]    |
-               [-] ---+--[ OTA ]---------------+-- OUT --> preamp (auto-zero in phi1) --> StrongARM + SR --> CMP
-                      +-----[S_fb: phi1]-------+                                              ^ strobe
- CLK, PD --> phase generator (non-overlap, mode latches, plate gating, drivers) -------------+
+ ==== drawn: alr_integrator (121 x 34 um) ======   +------+-----+------+
+ CX <----[drive: CX, CR]                        |   | bias: beta        |--> OTA, comparator
+ CR <----                                       |   | multiplier, start |
+ CS o-----------------+ sum                     |   +-------------------+
+                      |                         |
+ C1 (4 units) --||----+--[S_x: phi2]-- Y -------|--||-- OUT    drawn: alr_c2_40 (C2, 40 units)
+ [drive: E1a, E1b]    |                         |
+ [hold: sum, OUT to VCM with PD]                |
+         VCM --[+]    |                         |
+               [-] ---+--[ OTA ]----------------|------+-- OUT --> preamp (auto-zero in phi1) --> StrongARM + SR --> CMP
+                      +-----[S_fb: phi1]--------|------+                                              ^ strobe
+ ================================================
+ CLK, PD --> phase generator (non-overlap, mode latches, plate gating, drivers) ---------------------+
  CLK, PD, START, CMP --> controller (SystemVerilog) --> HOLD RST ACC EXA EXB, CODE[5:0], OVF, DONE
 ```
+
+The integrator core (OTA, S_fb and S_x with their dummies, the hold switches, the four plate
+drivers and C1) and the three C2 arrays are drawn by layout/alr_core.py and simulated as
+extracted (C only); the bias, the phase generator and the comparator are simulated as
+schematics with estimated wire loads, and the wires between the core, C2 and the comparator
+keep estimates at the level above (cells/alr_analog.spice).
+
+![alr_integrator, drawn](doc/layout/alr_integrator.png)
+
+The integrator core: C1's four units in a common centroid inside their dummy ring (left,
+under a grounded met5 plate), the plate drivers and summing-node switches along the bottom,
+and the OTA with its common-centroid input pair, interdigitated mirrors and Miller capacitor
+(right). doc/layout/ also holds the three C2 arrays. The pictures are made by
+`$PYTHON_EXE layout/alr_core.py build/layout --png doc/layout` (`make layout-png`).
 
 ## Results
 
