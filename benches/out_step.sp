@@ -10,7 +10,7 @@ xdc3 cs cx sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
 .control
 set num_threads=1
 save v(acc) v(xdut.out) v(vr)
-tran 5n 92u 0 50n
+tran 5n 92u
 let vhalf = 0.5*@vdda[dc]
 
 * find the end of accumulation

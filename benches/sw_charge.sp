@@ -7,7 +7,7 @@ switch charge per cycle in the integrator loop
 .control
 set num_threads=1
 save v(acc) v(xdut.out) v(cs)
-tran 5n 70u 0 50n
+tran 5n 70u
 let vhalf = 0.5*@vdda[dc]
 
 * find the first accumulation cycle, then read C2 at the end of phi2 of cycles 5 and 45

@@ -71,6 +71,36 @@ pd_leak read a negative supply current
    9 us after PD rose) the current is +0.87 nA at tt and +7.2 nA at fast, falling to
    0.58 nA and 4.6 nA 40 us later (schematic, a longer copy of the deck).
 
+A conversion's CPU time
+   One conversion at 3C1/4 had a budget of 4 CPU-minutes and took 11.7 on the schematic at
+   reltol 1e-4. The cost is in the edges: in a conversion at tt (run W1 below) about 240
+   time points a cycle are accepted, 210 of them within 50 ns of a clock edge (the phase
+   generator's chain of RC delays and gates, the StrongARM's regeneration, the plates'
+   steps and the OTA's first response), and 25 in the rest of the two 500 ns phases. Each
+   point takes 5.6 Newton iterations on average, 29% of the points are rejected, and each
+   iteration evaluates about 450 BSIM4 devices in about 1.9 ms on this machine alone and
+   up to 3.2 ms with eight runs sharing the cores. Under 4 CPU-minutes needs about 130,000
+   iterations in all. Three attempts, each a plain ngspice run of conv_q3's deck at tt:
+
+   1. The charge tolerance chgtol at 1e-15 (ten times tighter), so that the step is bounded
+      on the fF nodes of the phase generator, at the default reltol with Gear, bypass and a
+      50 ns bound (schematic): code 48, 393,829 iterations, 988 CPU-seconds with other runs
+      sharing the cores. Correct, but more iterations than the next attempt.
+   2. Storage capacitance on the latches (previous entry), Gear at the default reltol,
+      bypass and a 50 ns bound (extracted core, dummy untrimmed): code 48, 254,082
+      iterations, 811 CPU-seconds with eight runs sharing the cores. This is the setting
+      that the conversion decks use, with KLU and the runs ending 1.5 us after DONE.
+   3. A 100 ns bound with the same capacitance: 245,431 iterations, 3% fewer, but the
+      comparator's SR latch settled wrong in the 117th cycle (code 29). Trapezoidal
+      integration ended the conversion at code 1.
+
+   Removing the Schmitt triggers of the RC delays (phase-generator entry) had already saved
+   about 350 iterations an edge. The figure of one conversion alone is in the README's
+   run-time section; 4 CPU-minutes is not reached, and signoff/pending keeps the item with
+   that figure. What remains would mean fewer events at each edge (for example no strobe in
+   accumulation, where the controller does not read the comparator), which changes the
+   phase generator's timing and was not attempted here.
+
 A single C2 bench with three converters was too slow
    Three converters with their controllers in one d_cosim instance ran for more than
    25 CPU-minutes without finishing. ``c2_shift`` is now a command bench

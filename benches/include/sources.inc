@@ -8,12 +8,11 @@
 
 * integration settings
 * XSPICE bridges would cut trtol to 1, which doubles the run time, so xtrtol restores it.
-* Gear integration damps the ringing that trapezoidal integration leaves after logic edges.
-* KLU solves the matrix, and bypass skips idle devices. The conversion decks bound the
-* step at 50 ns (tran's fourth argument); with steps of 100 ns the comparator's latch was
-* seen to settle in the wrong state. Codes against reltol 1e-5 are recorded in
-* doc/design_notes.rst.
-.options xtrtol=7 klu method=gear bypass=1
+* At the default reltol, even with storage capacitance on the phase generator's latches,
+* Gear with bypass and a 50 ns step bound let a conversion at slow end at code 20 with
+* KLU, so the decks keep reltol 1e-4 with Gear integration and KLU, and tran's default
+* step bound of 5 ns (doc/design_notes.rst). Codes against reltol 1e-5 are recorded there.
+.options xtrtol=7 klu method=gear reltol=1e-4
 
 * supplies
 vdda vdda 0 {vdd}

@@ -94,8 +94,9 @@ the schematic only.
 
 ## Set-up and use
 
-The project needs ngspice 45, Verilator, Icarus Verilog, Yosys (with read_slang), Python 3,
-GNU make, and `signoff`, the project's sign-off command, which must be on PATH. Only a
+The project needs ngspice 45, Verilator, Icarus Verilog, Yosys (with read_slang), Magic,
+Netgen, KLayout with its Python module (`$PYTHON_EXE`, or python3), the SKY130 kit under
+PDK_ROOT, GNU make, and `signoff`, the project's sign-off command, which must be on PATH. Only a
 `signoff run` whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that every
 failing item is on the pending list (signoff/pending), which CI prints.
 
@@ -104,7 +105,7 @@ Two commands do all the set-up and use:
 | Command | What it does |
 |---|---|
 | `make demo` | builds the controller library and converts 3C1/4 on transistors at the typical corner, printing `code` |
-| `make test` | builds everything from source, runs the controller's tests, prints signoff/pending and runs `signoff run signoff/alrslope.toml` |
+| `make test` | builds everything from source (the controller library and the layout), runs the project's tests, prints signoff/pending and runs `signoff run` on signoff/alrslope_core.toml and then signoff/alrslope.toml |
 
 CI runs `bash .ci/run`, which installs what is missing and calls `make test`.
 
@@ -119,6 +120,10 @@ benches/runs.toml, and their results are in doc/design_review.rst.
 | `make cmp-hold` | comparator decisions against large steps and a forced StrongARM flip in phi1 |
 | `make ctrl-cosim` | the controller alone inside ngspice, with a comparator stand-in on the bench side |
 | `make sw-ron`, `make phases` | the switch and phase-generator benches of the sign-off, at every corner |
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges (doc/crossings.rst) |
+| `make conv-ref` | conv_q3 at reltol 1e-5 at tt, slow and fast, the reference for the sign-off's tolerances (about an hour a corner) |
+| `make conv-top` | one conversion near full scale at fast with VR at 0.35 V |
+| `make layout-png` | the pictures of the drawn cells in doc/layout/ |
 
 ## Layout of the repository
 
@@ -127,9 +132,10 @@ benches/runs.toml, and their results are in doc/design_review.rst.
 | cells/ | one subcircuit a file: leaf cells, the integrator, comparator and analog-top parents, and the C2 generator with its three outputs |
 | rtl/ | the controller and its d_cosim wrapper |
 | benches/ | ngspice decks, one for each figure, and their shared includes |
-| tests/ | the controller's testbench, structure check and reset test, and their cases |
-| signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | design review, design notes |
+| tests/ | the controller's testbench, structure check and reset test, the measurement scripts' tests, their cases, and the planted faults (tests/faults/) |
+| layout/ | alr_core.py, which draws the integrator core and the C2 arrays into build/layout |
+| signoff/ | the two configurations (alrslope_core.toml for the drawn cells, alrslope.toml for the converter), their locked limits and the pending list |
+| doc/ | design review, design notes, the crossings, pictures of the layout |
 | mk/ | the controller's build and test rules |
 
 ## Run time
