@@ -22,8 +22,14 @@ class BenchError(Exception):
     pass
 
 
-def inline(path, root, depth=0):
-    """Return a deck's text with its .include lines expanded and $ROOT replaced."""
+SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.MULTILINE | re.IGNORECASE)
+
+
+def inline(path, root, supplied=frozenset(), depth=0):
+    """Return a deck's text with its .include lines expanded and $ROOT replaced.
+
+    An included file whose subcircuits are all in supplied (the netlist that signoff
+    gives, an extracted cell among them) is left out, so that no cell is defined twice."""
     if depth > 8:
         raise BenchError(f"includes nest too deep at {path}")
     path = pathlib.Path(path)
@@ -36,7 +42,13 @@ def inline(path, root, depth=0):
             target = pathlib.Path(match.group(1).replace("$ROOT", str(root)))
             if not target.is_absolute():
                 target = root / target
-            lines.append(inline(target, root, depth + 1))
+            if not target.is_file():
+                raise BenchError(f"missing include {target}")
+            defined = {name.lower() for name in SUBCKT.findall(target.read_text())}
+            if defined and defined <= supplied:
+                lines.append(f"* {match.group(1)} left out: the netlist supplies it")
+            else:
+                lines.append(inline(target, root, supplied, depth + 1))
         else:
             lines.append(line.replace("$ROOT", str(root)))
     return "\n".join(lines)
@@ -93,7 +105,7 @@ def leaf_cells(root, supplied):
     """Schematics of the configuration's leaf cells that signoff did not supply."""
     library = tomllib.loads((root / CONFIG).read_text())["library"]
     pattern = library["schematic"]
-    return [root / pattern.replace("{cell}", cell) for cell in library["cells"] if cell not in supplied]
+    return [root / pattern.replace("{cell}", cell) for cell in library["cells"] if cell.lower() not in supplied]
 
 
 def main(argv):
@@ -107,9 +119,9 @@ def main(argv):
         work = pathlib.Path(os.environ["SIGNOFF_DIR"])
     except KeyError as error:
         raise BenchError(f"not run by signoff: {error} is unset") from error
-    supplied = set(re.findall(r"^\.subckt\s+(\S+)", netlist.read_text(), re.MULTILINE | re.IGNORECASE))
+    supplied = {name.lower() for name in SUBCKT.findall(netlist.read_text())}
     cells = "\n".join(f".include {path}" for path in leaf_cells(root, supplied))
-    template = inline(root / TEMPLATE, root)
+    template = inline(root / TEMPLATE, root, frozenset(supplied))
     title, body = template.split("\n", 1)
 
     # write and start the three conversions

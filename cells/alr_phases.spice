@@ -80,7 +80,7 @@ xq q store vdd vss alr_phases_inv
 xqb qb q vdd vss alr_phases_inv
 xmnf qb enb store vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum keeper gate
 xmpf qb en store vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum keeper gate
-xcs store vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ about 20 fF: store holds its state through a coupled kick or a large time step
+xcs store vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ about 20 fF: store holds its state through a coupled kick
 .ends
 
 * break-before-make select pair

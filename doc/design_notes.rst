@@ -88,16 +88,20 @@ A conversion's CPU time
       sharing the cores. Correct, but more iterations than the next attempt.
    2. Storage capacitance on the latches (previous entry), Gear at the default reltol,
       bypass and a 50 ns bound (extracted core, dummy untrimmed): code 48, 254,082
-      iterations, 811 CPU-seconds with eight runs sharing the cores. This is the setting
-      that the conversion decks use, with KLU and the runs ending 1.5 us after DONE.
+      iterations, 811 CPU-seconds with eight runs sharing the cores, about 8 CPU-minutes
+      alone. With KLU and the dummy retrimmed, the same setting let the conversion at slow
+      flip (code 20, previous entry), so it is not used.
    3. A 100 ns bound with the same capacitance: 245,431 iterations, 3% fewer, but the
       comparator's SR latch settled wrong in the 117th cycle (code 29). Trapezoidal
       integration ended the conversion at code 1.
 
    Removing the Schmitt triggers of the RC delays (phase-generator entry) had already saved
-   about 350 iterations an edge. The figure of one conversion alone is in the README's
-   run-time section; 4 CPU-minutes is not reached, and signoff/pending keeps the item with
-   that figure. What remains would mean fewer events at each edge (for example no strobe in
+   about 350 iterations an edge, and the decks now end 1.5 us after the last DONE they can
+   give. The conversion decks run at reltol 1e-4, where one conversion took 11.7
+   CPU-minutes alone on the schematic; the README's run-time section gives what the
+   extracted core takes in CI. 4 CPU-minutes is not reached, and signoff/pending keeps the
+   item. The best correct figure is attempt 2's, about 8 CPU-minutes alone, which is not
+   robust. What remains would mean fewer events at each edge (for example no strobe in
    accumulation, where the controller does not read the comparator), which changes the
    phase generator's timing and was not attempted here.
 
@@ -180,9 +184,14 @@ Latches settled in the wrong state at large time steps
    - trapezoidal integration with them: the conversion ended after 81.5 us at code 1.
 
    The 1 mV spread between solvers is reltol's 1e-3 of OUT, and it moved the code only
-   because S_x's untrimmed dummy had put the input 0.1 LSB from a code edge. With the
-   dummy retrimmed (next section) the runs of ``make conv-ref`` hold conv_q3's codes
-   against reltol 1e-5 at every corner, recorded in the CPU-time entry below.
+   because S_x's untrimmed dummy had put the input 0.1 LSB from a code edge.
+
+   With the dummy retrimmed, a sign-off run at the default reltol (Gear, KLU, bypass,
+   50 ns bound, capacitors in place, on a clean clone of commit 21c0050) gave codes 47 at
+   tt and fast but 20 at slow: that conversion ended after 100.5 us, a flip of the same
+   kind. The capacitors make the flips rarer but do not remove them, so the conversion
+   decks went back to reltol 1e-4 with Gear and KLU and tran's default 5 ns bound, the
+   setting under which no conversion has flipped (benches/include/sources.inc).
 
 Comparator
 ----------
@@ -293,6 +302,21 @@ Magic took a met3 trunk as unrelated metal beside the Miller capacitor
 A narrow top-plate strap across the C2 gap broke met4.5a
    C2's top-plate straps are 3.2 um wide, so Magic takes them as part of the wide plates;
    a narrower strap across the 0.84 um gap fails met4.5a.
+
+Signal-dependent capacitance across S_fb and S_x reads the code low
+   The extracted core (build/signoff/alrslope_core/netlists/alr_integrator.spice, read by
+   hand) holds 1.99 fF between OUT and the summing node, across S_fb, and 1.46 fF between
+   the summing node and Y, across S_x. Neither is a switching net, so the ``coupling``
+   listing does not hold them. Each is charged to C2's voltage in one phase and reset by
+   its switch in the other, so every cycle loses about (1.99 + 1.46) fF times C2's
+   voltage: summed over a conversion at 3C1/4 (C2 near 0.17 V on average over 112
+   cycles, against C1·VR of about 79 fC) roughly 0.8 LSB, always low. On the
+   extracted core the conversions at 3C1/4 read 47 at tt (limit 47 to 49) and 46 to 47 in
+   the mismatch seeds, where the schematic read 48. The estimate is by hand and no run
+   has isolated it. The cure is in the layout: OUT and sum run side by side on met1 and
+   met2 over the switch row and up the gap to the north edge, and S_x's two diffusion
+   stubs face each other; a grounded line between them would take most of it. The layout
+   has not been changed yet; no row fails on it.
 
 Controller
 ----------

@@ -171,7 +171,10 @@ core they simulated.
      - ``sw_leak`` (row y_leak, every corner), ``sw_ron`` (row switch_ron), ``make
        sw-charge``, and one conversion near full scale at fast with VR = 0.35 V
        (``conv_top`` in benches/runs.toml, outside CI)
-     - TBD-B1
+     - ``sw_leak`` 0.00089, 0.00077 and 0.0026 fC per phi1 at tt, slow and fast (0.099 fC at
+       fast before), ``sw_ron`` 415, 765 and 341 Ohm (schematic, CI run of commit 7e9c535);
+       ``sw_charge`` with the retrimmed dummy about -0.04 to +0.05 fC a cycle (schematic,
+       from runs at three widths); conv_top had not finished when this was written
    * - B2
      - ``pd_leak`` held PD high from the start, so the operating point had the bias off
        whether or not its PD clamps existed, and OUT started at VCM.
@@ -181,7 +184,10 @@ core they simulated.
        hold from 5 to 9 us later, over four whole clock periods.
      - ``pd_leak`` at every corner (rows pd_bias_off, pd_hold and pd_during_accumulation);
        the planted fault bias_no_pd_clamp (tests/faults/bias_no_pd_clamp.patch)
-     - TBD-B2
+     - OUT 154, 158 and 151 mV above VCM when PD rises; 0.79, 0.82 and 7.1 nA and at most
+       0.0014 mV off VCM 5 to 9 us later, at tt, slow and fast (extracted, CI run of commit
+       7e9c535). The planted fault's run in that sign-off had not finished when this was
+       written, so whether it is caught has not been read yet.
    * - B3
      - At fast S_x opened 0.04 ns after the strobe, inside the StrongARM's 0.64 ns decision,
        and its -16 mV kick on OUT moved every code edge by about 0.2 LSB.
@@ -189,13 +195,15 @@ core they simulated.
      - The clock delay that times S_x's opening from the strobe is longer (res_high_po of
        100 kOhm for 32).
      - ``phases`` at every corner, with a comparator on the strobe (row sx_after_decision)
-     - TBD-B3
+     - at the five crossings (doc/crossings.rst, schematic) S_x opens 2.01 to 3.57 ns after
+       the decision; 2.63, 3.29 and 2.59 ns at tt, slow and fast (schematic, CI run of commit
+       7e9c535)
    * - B4
      - No row required OVF = 0 inside the range, so an OVF stuck at 1 passed everything.
      - moderate
      - Row no_overflow_in_range holds conv_q3's OVF at 0.
      - ``conv_q3`` at every corner
-     - TBD-B4
+     - OVF 0 at tt, slow and fast on the extracted core (CI run of commit 7e9c535)
    * - B5
      - Two device comments in the OTA disagreed with their sizes, and the R10 result
        repeated R1's.

@@ -45,6 +45,17 @@ class Deck(unittest.TestCase):
         self.assertIn(f'simulation="{CASES}/build/ctrl/lib.so"', text)
         self.assertNotIn(".include", text)
 
+    def test_supplied_cell_left_out(self):
+        text = shift.inline(CASES / "supplied.sp", CASES, frozenset({"alr_cell"}))
+        self.assertNotIn("r1 a b 1k", text)
+        self.assertIn("left out: the netlist supplies it", text)
+        self.assertIn(f'simulation="{CASES}/build/ctrl/lib.so"', text)
+
+    def test_unsupplied_cell_kept(self):
+        text = shift.inline(CASES / "supplied.sp", CASES, frozenset({"other_cell"}))
+        self.assertIn("r1 a b 1k", text)
+        self.assertNotIn("left out", text)
+
     def test_missing_include_fails(self):
         with self.assertRaises(shift.BenchError):
             shift.inline(CASES / "absent.sp", CASES)

@@ -50,47 +50,68 @@ and the OTA with its common-centroid input pair, interdigitated mirrors and Mill
 
 ## Results
 
-Every figure below comes from the schematic (transistors with estimated junction areas and
-wire loads, no layout yet) in the sign-off run `signoff run signoff/alrslope.toml` of commit
-6cb8aaa. The limits are the specification's.
+The figures below come from the sign-off runs of CI on a clean clone of commit 7e9c535
+(`bash .ci/run`, which runs `signoff run signoff/alrslope_core.toml` and then
+`signoff run signoff/alrslope.toml`), except where a cell names another run. That run did not
+finish: it shared the eight cores with up to nine other simulations (the reltol-1e-5
+references, a CPU measurement and the runs below), so the fifth mismatch seed and the three
+over-range conversions hit their 60-minute time-outs (now 90 minutes), and c2_shift could not
+find its C2 variants (mended since, see below). "not completed" marks a figure that this run
+did not give. "Extracted" means that the run simulated the drawn integrator core and C2 array
+from C-only extraction, with the bias, the phase generator and the comparator as schematics;
+"schematic" means a bench of schematic cells only. The limits are the specification's.
 
-| Row | Limit | tt | slow | fast |
-|---|---|---|---|---|
-| Code at zero difference (`conv_zero`) | 0 to 1 | 0 | | |
-| Code at C1/4 (`conv_q1`) | 15 to 17 | 16 | | |
-| Code at 3C1/4, first conversion after PD falls (`conv_q3`) | 47 to 49 at tt, 46 to 50 | 48 | 48 | 48 |
-| Code at 3C1/4, 5 mismatch seeds at tt (`conv_q3`) | 46 to 50 | 48 in all five | | |
-| Overflow bit at dC = 1.25 C1 (`conv_over`) | 1 | 1 (code 63) | 1 (code 63) | 1 (code 63) |
-| Code shift, VR at 0.25 V and 0.35 V (`vr_shift`) | at most 1 LSB | 0 and 0 | | |
-| Code shift, C2 at 32 and 48 units (`c2_shift`) | at most 1 LSB | 0 and 0 | | |
-| VDDA current, START to DONE (`conv_q3`) | at most 120 uA at tt | 65.5 uA | 48.3 uA | 90.2 uA |
-| OTA open-loop DC gain, worse of OUT = 0.6 V and 1.16 V (`ota_ac`) | at least 76 dB | 108.9 dB | 110.6 dB | 104.6 dB |
-| OTA phase margin, worse of phi1 and phi2 (`ota_loop`) | at least 60 deg | 82.6 deg | 82.4 deg | 80.7 deg |
-| Bias start-up, worse of supply ramp and PD release (`bias_start`) | at most 8 us | 0.54 us | 0.65 us | 0.46 us |
-| Comparator offset sigma, 30 seeds (`cmp_offset`) | at most 2 mV at slow | | 0.54 mV | |
-| OUT against VCM with PD high (`pd_leak`) | at most 5 mV | 0.00001 mV | 0.00002 mV | 0.00001 mV |
-| VDDA current with PD high (`pd_leak`) | at most 1000 nA (100 nA stretch at fast) | 0.40 nA | 0.32 nA | 2.05 nA |
-| Unknown controller outputs after reset (`reset_test`, Icarus) | 0 | 0 | | |
+| Row | Limit | Netlist | tt | slow | fast |
+|---|---|---|---|---|---|
+| Code at zero difference (`conv_zero`) | 0 to 1 | extracted | 0 | | |
+| Code at C1/4 (`conv_q1`) | 15 to 17 | extracted | 16 | | |
+| Code at 3C1/4, first conversion after PD falls (`conv_q3`) | 47 to 49 at tt, 46 to 50 | extracted | 47 | 47 | 47 |
+| Code at 3C1/4, 5 mismatch seeds at tt (`conv_q3`) | 46 to 50 | extracted | 47 in four seeds; the fifth timed out | | |
+| Overflow bit at dC = 1.25 C1 (`conv_over`) | 1 | extracted | not completed | not completed | not completed |
+| Code shift, VR at 0.25 V and 0.35 V (`vr_shift`) | at most 1 LSB | extracted | running apart after the mend, not read yet | | |
+| Code shift, C2 at 32 and 48 units (`c2_shift`) | at most 1 LSB | extracted | running apart after the mend, not read yet | | |
+| VDDA current, START to DONE (`conv_q3`) | at most 120 uA at tt | extracted | 64.8 uA | 47.8 uA | 89.5 uA |
+| OTA open-loop DC gain, worse of OUT = 0.6 V and 1.16 V (`ota_ac`, core configuration) | at least 76 dB | extracted | 109.5 dB | 110.9 dB | 106.4 dB |
+| OTA phase margin, worse of phi1 and phi2 (`ota_loop`) | at least 60 deg | schematic | 82.6 deg | 82.4 deg | 80.7 deg |
+| Bias start-up, worse of supply ramp and PD release (`bias_start`) | at most 8 us | schematic | 0.54 us | 0.65 us | 0.46 us |
+| Comparator offset sigma, 30 seeds (`cmp_offset`) | at most 2 mV at slow | schematic | | 0.54 mV (run of 6cb8aaa; comparator unchanged since) | |
+| OUT against VCM, PD raised during accumulation (`pd_leak`) | at most 5 mV | extracted | 0.00001 mV | 0.00003 mV | 0.0014 mV |
+| VDDA current with PD high (`pd_leak`) | at most 1000 nA (100 nA stretch at fast) | extracted | 0.79 nA | 0.82 nA | 7.1 nA |
+| Unknown controller outputs after reset (`reset_test`, Icarus) | 0 | logic | 0 | | |
 
 The project's own rows in the same run:
 
-| Row | Limit | tt | slow | fast |
-|---|---|---|---|---|
-| S_fb and S_x on-resistance at VCM (`sw_ron`) | at most 1 kOhm | 428 Ohm | 699 Ohm | 351 Ohm |
-| Drive switch on-resistance from VR at 0.35 V (`sw_ron`) | at most 1.5 kOhm | 536 Ohm | 699 Ohm | 470 Ohm |
-| Non-overlap gap between S_fb and S_x (`phases`) | at least 3 ns | 12.1 ns | 17.6 ns | 8.4 ns |
-| Switch closed to plate moving (`phases`) | at least 3 ns | 10.4 ns | 16.0 ns | 7.4 ns |
-| Strobe ahead of S_fb closing (`phases`) | at least 5 ns | 13.5 ns | 20.0 ns | 9.6 ns |
-| Plate selects moving with the wrong switch closed (`phases`) | 0 | 0 | 0 | 0 |
-| Comparator decision time for 1 mV (`cmp_speed`) | at most 3 ns | 0.89 ns | 1.49 ns | 0.64 ns |
-| Preamp gain from OUT (`cmp_speed`) | at least 8 | 14.6 | 16.6 | 12.2 |
-| Mode outputs with gates after their flip-flops (`ctrl_structure`) | 0 | 0 | | |
+| Row | Limit | Netlist | tt | slow | fast |
+|---|---|---|---|---|---|
+| S_fb and S_x on-resistance at VCM (`sw_ron`) | at most 1 kOhm | schematic | 415 Ohm | 765 Ohm | 341 Ohm |
+| Drive switch on-resistance from VR at 0.35 V (`sw_ron`) | at most 1.5 kOhm | schematic | 536 Ohm | 699 Ohm | 470 Ohm |
+| Charge through the open S_x per phi1, Y at VCM - 0.56 V (`sw_leak`) | at most 0.058 fC | schematic | 0.00089 fC | 0.00077 fC | 0.0026 fC |
+| Non-overlap gap between S_fb and S_x (`phases`) | at least 3 ns | schematic | 13.9 ns | 20.4 ns | 10.9 ns |
+| Switch closed to plate moving (`phases`) | at least 3 ns | schematic | 10.9 ns | 16.4 ns | 8.1 ns |
+| Strobe ahead of S_fb closing (`phases`) | at least 5 ns | schematic | 17.2 ns | 24.9 ns | 14.1 ns |
+| S_x opening after the comparator's decision (`phases`) | at least 0 ns | schematic | 2.63 ns | 3.29 ns | 2.59 ns |
+| Plate selects moving with the wrong switch closed (`phases`) | 0 | schematic | 0 | 0 | 0 |
+| Comparator decision time for 1 mV (`cmp_speed`) | at most 3 ns | schematic | 0.89 ns | 1.49 ns | 0.64 ns |
+| Preamp gain from OUT (`cmp_speed`) | at least 8 | schematic | 14.6 | 16.6 | 12.2 |
+| Overflow bit at 3C1/4 (`conv_q3`) | 0 | extracted | 0 | 0 | 0 |
+| OUT above VCM when PD rises (`pd_leak`) | at least 100 mV | extracted | 154 mV | 158 mV | 151 mV |
+| Extracted coupling from a switching net to sum or Y (`coupling`) | at most 0.05 fF | extracted | 0.00000 fF | | |
+| Mode outputs with gates after their flip-flops (`ctrl_structure`) | 0 | logic | 0 | | |
 
-Not built yet, and listed in signoff/pending: the drawn and extracted integrator core, the
-real-number model (model agreement, INL, missing codes), the controller's bench around the
-model, the controller's OpenROAD flow, the datasheet and the four planted faults. The rows
-that the specification gives on the extracted core (first conversion, OTA gain) are met on
-the schematic only.
+Planted faults: leaving out the via from the summing node to the OTA's input in the layout
+script (tests/faults/core_no_inn_via.patch) fails LVS of alr_integrator, caught in the core
+configuration's run. Removing the bias's PD clamps (tests/faults/bias_no_pd_clamp.patch) must
+fail pd_bias_off; its run in the sign-off of 7e9c535 had not finished when this was written.
+
+The codes at 3C1/4 equal those of conv_q3 at reltol 1e-5 (`make conv-ref`, extracted core):
+47 at tt, slow and fast. They read one below 64·dC/C1 = 48: the drawn core's capacitance from
+OUT and from Y to the summing node is reset by S_fb and S_x every cycle, which reads about
+0.8 LSB low (doc/design_notes.rst); the schematic read 48. At the crossings of the
+specification's ranges every block bench holds its rows (doc/crossings.rst).
+
+Not built yet, and listed in signoff/pending: the real-number model (model agreement, INL,
+missing codes), the controller's bench around the model, the controller's OpenROAD flow, the
+datasheet, and the logic and model faults.
 
 ## Set-up and use
 
@@ -140,10 +161,16 @@ benches/runs.toml, and their results are in doc/design_review.rst.
 
 ## Run time
 
-One conversion at 3C1/4 (`make demo`, tt) takes 11.7 CPU-minutes, against a budget of 4.
-The whole of CI (`bash .ci/run` on a clean clone, 8 cores) took 37.8 minutes of wall time
-and 293 CPU-minutes, against a target of 30 minutes. Both are set by the conversion
-benches, which run at reltol 1e-4 with Gear integration, because at the default tolerances
-latches in the phase generator and the comparator settled in the wrong state in single
-large time steps (doc/design_notes.rst). `vr_shift` and `c2_shift` run their three
-conversions side by side, so no bench takes much more than one conversion's time.
+One conversion at 3C1/4 on the extracted core, at reltol 1e-4 with Gear and KLU as the
+conversion benches run it, is far over its budget of 4 CPU-minutes: a plain ngspice run of
+the CI's conv_q3 deck at tt took 69.6 CPU-minutes (601,979 Newton iterations, code 47) with
+about seventeen simulations sharing the eight cores, which at the 1.9 ms an iteration measured
+alone is about 19 CPU-minutes alone (an estimate); an earlier conversion at
+reltol 1e-4 on the schematic took 11.7 CPU-minutes alone. The whole of CI was not measured
+on an idle machine in this state: the run of commit 7e9c535 above was slowed and cut by other
+runs. At the default tolerances a conversion takes about 8 CPU-minutes alone, but latches in
+the phase generator and the comparator then settled in the wrong state in single large time
+steps, even with storage capacitance on the latches (one conversion at slow read 20), so the
+benches run at reltol 1e-4 (doc/design_notes.rst, "A conversion's CPU time", with three
+recorded attempts). Both items stay in signoff/pending. The conversion benches may run for
+90 minutes each.
