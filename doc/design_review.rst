@@ -174,7 +174,7 @@ core they simulated.
      - ``sw_leak`` 0.00089, 0.00077 and 0.0026 fC per phi1 at tt, slow and fast (0.099 fC at
        fast before), ``sw_ron`` 415, 765 and 341 Ohm (schematic, CI run of commit 7e9c535);
        ``sw_charge`` with the retrimmed dummy about -0.04 to +0.05 fC a cycle (schematic,
-       from runs at three widths); conv_top had not finished when this was written
+       from runs at three widths); conv_top (extracted, fast, VR = 0.35 V) reads 61 for 64·dC/C1 = 62.52, 1.52 LSB low, of which about 0.8 LSB is the core's switch parasitics (doc/design_notes.rst)
    * - B2
      - ``pd_leak`` held PD high from the start, so the operating point had the bias off
        whether or not its PD clamps existed, and OUT started at VCM.
@@ -186,8 +186,8 @@ core they simulated.
        the planted fault bias_no_pd_clamp (tests/faults/bias_no_pd_clamp.patch)
      - OUT 154, 158 and 151 mV above VCM when PD rises; 0.79, 0.82 and 7.1 nA and at most
        0.0014 mV off VCM 5 to 9 us later, at tt, slow and fast (extracted, CI run of commit
-       7e9c535). The planted fault's run in that sign-off had not finished when this was
-       written, so whether it is caught has not been read yet.
+       7e9c535). The planted fault bias_no_pd_clamp is caught in the same sign-off (faults:
+       1 of 1 passed).
    * - B3
      - At fast S_x opened 0.04 ns after the strobe, inside the StrongARM's 0.64 ns decision,
        and its -16 mV kick on OUT moved every code edge by about 0.2 LSB.

@@ -68,8 +68,8 @@ from C-only extraction, with the bias, the phase generator and the comparator as
 | Code at 3C1/4, first conversion after PD falls (`conv_q3`) | 47 to 49 at tt, 46 to 50 | extracted | 47 | 47 | 47 |
 | Code at 3C1/4, 5 mismatch seeds at tt (`conv_q3`) | 46 to 50 | extracted | 47 in four seeds; the fifth timed out | | |
 | Overflow bit at dC = 1.25 C1 (`conv_over`) | 1 | extracted | not completed | not completed | not completed |
-| Code shift, VR at 0.25 V and 0.35 V (`vr_shift`) | at most 1 LSB | extracted | running apart after the mend, not read yet | | |
-| Code shift, C2 at 32 and 48 units (`c2_shift`) | at most 1 LSB | extracted | running apart after the mend, not read yet | | |
+| Code shift, VR at 0.25 V and 0.35 V (`vr_shift`) | at most 1 LSB | extracted | not measured: the mended bench timed out at 60 minutes on shared cores | | |
+| Code shift, C2 at 32 and 48 units (`c2_shift`) | at most 1 LSB | extracted | not measured: the mended bench timed out at 60 minutes on shared cores | | |
 | VDDA current, START to DONE (`conv_q3`) | at most 120 uA at tt | extracted | 64.8 uA | 47.8 uA | 89.5 uA |
 | OTA open-loop DC gain, worse of OUT = 0.6 V and 1.16 V (`ota_ac`, core configuration) | at least 76 dB | extracted | 109.5 dB | 110.9 dB | 106.4 dB |
 | OTA phase margin, worse of phi1 and phi2 (`ota_loop`) | at least 60 deg | schematic | 82.6 deg | 82.4 deg | 80.7 deg |
@@ -100,13 +100,15 @@ The project's own rows in the same run:
 
 Planted faults: leaving out the via from the summing node to the OTA's input in the layout
 script (tests/faults/core_no_inn_via.patch) fails LVS of alr_integrator, caught in the core
-configuration's run. Removing the bias's PD clamps (tests/faults/bias_no_pd_clamp.patch) must
-fail pd_bias_off; its run in the sign-off of 7e9c535 had not finished when this was written.
+configuration's run. Removing the bias's PD clamps (tests/faults/bias_no_pd_clamp.patch) fails
+pd_bias_off, caught in the converter configuration's run (faults: 1 of 1 passed).
 
 The codes at 3C1/4 equal those of conv_q3 at reltol 1e-5 (`make conv-ref`, extracted core):
 47 at tt, slow and fast. They read one below 64·dC/C1 = 48: the drawn core's capacitance from
 OUT and from Y to the summing node is reset by S_fb and S_x every cycle, which reads about
-0.8 LSB low (doc/design_notes.rst); the schematic read 48. At the crossings of the
+0.8 LSB low (doc/design_notes.rst); the schematic read 48. Near full scale at fast with VR at 0.35 V
+(`make conv-top`, extracted, run apart on shared cores) the code is 61 for 64·dC/C1 = 62.52,
+1.52 below. At the crossings of the
 specification's ranges every block bench holds its rows (doc/crossings.rst).
 
 Not built yet, and listed in signoff/pending: the real-number model (model agreement, INL,
