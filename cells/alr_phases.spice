@@ -126,7 +126,7 @@ xn2d n2b n2d vdda vssa alr_phases_delay rl=150 cw=7
 xpps ppb n2d pp vdda vssa alr_phases_nor2
 xppr pp n1d ppb vdda vssa alr_phases_nor2
 xcpp pp vssa sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ about 20 fF each, as the mode latches' stores
-xcppb ppb vssa sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcppb ppb vssa sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ as xcpp, so pp and ppb load alike
 
 * Open the mode latches late in phi1
 * en is taken two gates after n1d so that the plate phase has ended before

@@ -105,6 +105,25 @@ A conversion's CPU time
    accumulation, where the controller does not read the comparator), which changes the
    phase generator's timing and was not attempted here.
 
+The shift benches lost their C2 variants to the drawn cells
+   When the C2 arrays became drawn cells, they left the configuration's library, and
+   shift.py took its leaf schematics from the library only, so c2_shift's 32- and 48-unit
+   variants had no C2 subcircuit (CI run of commit 7e9c535). Both shift benches now list
+   alr_integrator and their C2 cells, and shift.py leaves out an included file whose cells
+   the extracted netlist supplies, so they run the extracted core like the other
+   conversions. Not yet run to completion: the first run after the change hit its
+   60-minute time-out on shared cores.
+
+Conversions on the extracted core outran their time-outs
+   At reltol 1e-4 a conversion on the extracted core took about 600,000 Newton iterations,
+   and with more runs than cores several conversions passed the 60-minute time-out (CI run
+   of commit 7e9c535). The conversion benches may now run for 90 minutes.
+
+The hold error in power-down looked like a missing unit prefix
+   With PD raised during accumulation OUT stays within 0.0014 mV of VCM at fast, which the
+   sign-off took for a figure printed without its prefix. The figure is in mV, and the
+   bench marks it as printed.
+
 A single C2 bench with three converters was too slow
    Three converters with their controllers in one d_cosim instance ran for more than
    25 CPU-minutes without finishing. ``c2_shift`` is now a command bench
