@@ -135,13 +135,14 @@ let lo = 0.1 * vdd_level
 let mid = 0.5 * vdd_level
 let hi = 0.9 * vdd_level
 
-* Gaps, strobe lead and phi2's fall, at an accumulation cycle of copy a
-meas tran sfb_fall when v(sfb_a)=$&mid fall=1 td=10.70u
-meas tran sx_rise when v(sx_a)=$&mid rise=1 td=10.70u
-meas tran clk_rise when v(clk_a)=$&mid rise=1 td=11.20u
-meas tran strobe_rise when v(strobe_a)=$&mid rise=1 td=11.20u
-meas tran sx_fall when v(sx_a)=$&mid fall=1 td=11.20u
-meas tran sfb_rise when v(sfb_a)=$&mid rise=1 td=11.20u
+* Gaps, strobe lead and phi2's fall, at an extraction cycle of copy a
+* The comparator is strobed only in extraction.
+meas tran sfb_fall when v(sfb_a)=$&mid fall=1 td=14.70u
+meas tran sx_rise when v(sx_a)=$&mid rise=1 td=14.70u
+meas tran clk_rise when v(clk_a)=$&mid rise=1 td=15.20u
+meas tran strobe_rise when v(strobe_a)=$&mid rise=1 td=15.20u
+meas tran sx_fall when v(sx_a)=$&mid fall=1 td=15.20u
+meas tran sfb_rise when v(sfb_a)=$&mid rise=1 td=15.20u
 let gap_fall_ns = (sx_rise - sfb_fall) * 1e9
 let gap_rise_ns = (sfb_rise - sx_fall) * 1e9
 let gap_ns = gap_fall_ns
@@ -152,11 +153,11 @@ let strobe_lead_ns = (sfb_rise - strobe_rise) * 1e9
 let sx_fall_ns = (sx_fall - clk_rise) * 1e9
 
 * S_x opening against the comparator's decision in the same cycle
-meas tran cmp_move when v(cmp_a)=$&mid cross=1 td=11.20u
+meas tran cmp_move when v(cmp_a)=$&mid cross=1 td=15.20u
 let decision_ns = (cmp_move - strobe_rise) * 1e9
 let sx_after_strobe_ns = (sx_fall - strobe_rise) * 1e9
 let sx_margin_ns = sx_after_strobe_ns - decision_ns
-meas tran window_close when v(xcmp_a.xlat.winb)=$&mid rise=1 td=11.20u
+meas tran window_close when v(xcmp_a.xlat.winb)=$&mid rise=1 td=15.20u
 let sx_after_window_ns = (sx_fall - window_close) * 1e9
 
 * Plate leads of both copies, accumulation at cycle 10 and extraction at 15

@@ -79,8 +79,15 @@ xq_p2 q2 sb q1 vdda sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.
 xq_p3 q qb q2 vdda sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ three in series
 xqb_n1 qb sa vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xqb_n2 qb q vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xqb_p1 qb1 sa vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two in series
-xqb_p2 qb q qb1 vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two in series
+xqb_p1 qb1 sa vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two in series, wide for qb's rise into its store
+xqb_p2 qb q qb1 vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xqb_p1
+
+* latch stores
+* Each side carries about 20 fF of MIM, as the phase generator's latches do, so that a kick
+* coupled in while set and reset are both low cannot write the latch. The numerical flips
+* of this latch seen at slow are a bench matter (doc/design_notes.rst).
+xcq q vssa sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ about 20 fF
+xcqb qb vssa sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ as xcq, so both sides load alike
 
 * output buffer
 xo_n cmp qb vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives a few gates and wire

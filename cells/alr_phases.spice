@@ -177,11 +177,15 @@ xho2 shold holdfb vdda vssa alr_phases_inv wn=1 wp=2.4
 xho3 sholdb sholdbi vdda vssa alr_phases_inv wn=1 wp=2.4
 
 * Drive auto-zero and strobe
+* The comparator is strobed only while an extraction mode is latched, because the
+* controller reads no decision in any other cycle. The latches are closed at the clock's
+* rise, so the strobe never starts on a changing mode.
 xaz1 azr n1b pdi vdda vssa alr_phases_nor2
 xaz2 azbi azr vdda vssa alr_phases_inv
 xaz3 azb azr vdda vssa alr_phases_inv
 xaz4 az azbi vdda vssa alr_phases_inv
-xst1 str ckb pdi vdda vssa alr_phases_nor2
+xst0 noext exal exbl vdda vssa alr_phases_nor2
+xst1 str ckb pdi noext vdda vssa alr_phases_nor3
 xst2 strn str vdda vssa alr_phases_inv
 xst3 strobe strn vdda vssa alr_phases_inv wn=0.84 wp=2
 

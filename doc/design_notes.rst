@@ -96,14 +96,41 @@ A conversion's CPU time
       integration ended the conversion at code 1.
 
    Removing the Schmitt triggers of the RC delays (phase-generator entry) had already saved
-   about 350 iterations an edge, and the decks now end 1.5 us after the last DONE they can
-   give. The conversion decks run at reltol 1e-4, where one conversion took 11.7
-   CPU-minutes alone on the schematic; the README's run-time section gives what the
-   extracted core takes in CI. 4 CPU-minutes is not reached, and signoff/pending keeps the
-   item. The best correct figure is attempt 2's, about 8 CPU-minutes alone, which is not
-   robust. What remains would mean fewer events at each edge (for example no strobe in
-   accumulation, where the controller does not read the comparator), which changes the
-   phase generator's timing and was not attempted here.
+   about 350 iterations an edge, and the decks end 1.5 us after the last DONE they can give.
+
+   The flips that kept the decks at reltol 1e-4 were then traced to the comparator's SR
+   latch (next entry), and three changes let the conversions run at the default reltol:
+   the SR latch's stores carry 20 fF each, VDDA reaches the macro through 1 Ohm and 10 nF,
+   and the comparator is strobed only while an extraction mode is latched, because the
+   controller reads no decision in any other cycle. Without the strobe, the idle and
+   accumulation cycles took 26% fewer iterations (27,511 against 37,418 over the first
+   24 us at tt). The decks now run Gear with KLU at the default tolerances and bound the
+   step at 50 ns. Plain ngspice runs of conv_q3's deck on the extracted core (shielded,
+   next section), each with up to eight runs sharing the eight cores:
+
+   ===================================  ========  ======  ==========  ============
+   Setting                              Corner    Code    Iterations  CPU-seconds
+   ===================================  ========  ======  ==========  ============
+   default, VDDA ideal                  tt        48      233,800     1033
+   default, VDDA ideal                  slow      9       192,639     878
+   default, VDDA ideal                  fast      48      230,076     1030
+   default, VDDA through 1 Ohm, 10 nF   tt        48      232,091     860
+   default, VDDA through 1 Ohm, 10 nF   slow      48      230,110     853
+   default, VDDA through 1 Ohm, 10 nF   fast      48      229,202     747
+   chgtol 3e-15, VDDA ideal             slow      21      281,412     1157
+   chgtol 1e-15, VDDA ideal             tt        48      399,750     1742
+   chgtol 1e-15, VDDA ideal             slow      48      399,238     1778
+   reltol 1e-5, 5 ns bound, VDDA ideal  tt/slow/  48/48/  987,837 to  4297 to 4506
+                                        fast      48      1,020,977
+   ===================================  ========  ======  ==========  ============
+
+   One conversion now takes about 230,000 iterations, 3.3 to 3.7 ms each with the cores
+   shared (the run at fast had at most two others beside it): 12.5 to 14.3 CPU-minutes,
+   three times the budget of 4 CPU-minutes, so signoff/pending keeps the item. No
+   conversion was timed alone in this state. About 54% of the device evaluations are the phase generator's 275
+   transistors, and the drawn core's 132 transistors (63 in its schematic, because every
+   finger is a device) are another quarter, so the next saving would come from a smaller
+   phase generator.
 
 The shift benches lost their C2 variants to the drawn cells
    When the C2 arrays became drawn cells, they left the configuration's library, and
@@ -211,6 +238,23 @@ Latches settled in the wrong state at large time steps
    kind. The capacitors make the flips rarer but do not remove them, so the conversion
    decks went back to reltol 1e-4 with Gear and KLU and tran's default 5 ns bound, the
    setting under which no conversion has flipped (benches/include/sources.inc).
+
+   The flip that remained was in the comparator's SR latch. A conversion at slow at the
+   default reltol, with the latch's nodes saved, read code 9: in the tenth extraction, with
+   OUT 280 mV above VCM, q and qb swapped in one 1.9 ns step about 24 ns after the strobe,
+   as S_fb closed and the preamp went into auto-zero, while both set and reset were low.
+   Before its stores had capacitance the same happened at 24 ns into a cycle at 65 us.
+   20 fF of MIM on q and on qb, with qb's pull-up widened to keep the decision time at
+   2.0 ns at slow, did not stop it alone (code 9). Runs of the same deck up to the cycle
+   after the flip did not flip with the latch on its own ideal supply, with Sparse and
+   pivrel 1e-2, or with a 20 ns bound, and flipped with itl4 at 100; a whole conversion
+   with chgtol at 3e-15 flipped in the 23rd extraction (code 21). Only chgtol 1e-15 and
+   reltol 1e-4 held in every run made, at 1.7 and 2.6 times the iterations. With an ideal source
+   on VDDA every block's devices meet in one branch row of the matrix, and the runs point
+   at errors in that row's solution in steps where many nodes move at once. VDDA now
+   comes through 1 Ohm and 10 nF (benches/include/sources.inc), as a supply does through
+   its package and decoupling, and the conversions at tt, slow and fast read 48 at the
+   default reltol, as the reltol 1e-5 references do.
 
 Comparator
 ----------
@@ -335,7 +379,27 @@ Signal-dependent capacitance across S_fb and S_x reads the code low
    has isolated it. The cure is in the layout: OUT and sum run side by side on met1 and
    met2 over the switch row and up the gap to the north edge, and S_x's two diffusion
    stubs face each other; a grounded line between them would take most of it. The layout
-   has not been changed yet; no row fails on it.
+   has since been changed, as the next entry describes.
+
+Shields around S_fb and S_x
+   Most of the capacitance sat inside the two switches, where the strap on each OUT or Y
+   strip faced the summing node's straps 0.31 um away across the gates of the main nfet
+   and pfet. Those strips are now wider, and every gate between them and a summing-node
+   strip carries a grounded line on li, met1 and met2. A grounded met1 and met2 bar runs
+   between the summing-node track and the OUT or Y track, and the OUT and Y vias sit on
+   the diffusion to make room for it. Grounded lines also separate S_fb's OUT strip and
+   stub from the hold switch's summing-node side, run between OUT and the OTA's inputs up
+   the gap, and continue between Y and the summing node to the north edge. In the
+   extracted core (``signoff extract signoff/alrslope_core.toml alr_integrator``) OUT to
+   the summing node fell from 1.99 to 0.20 fF and the summing node to Y from 1.46 to
+   0.09 fF, which the estimate above puts near 0.07 LSB. The summing node's capacitance to
+   vssa rose from 17.2 to 23.2 fF and its total from 34.3 to 36.4 fF, and no switching
+   net couples more to it or to Y than before. Much of what remains comes from three
+   crossings of OUT and the summing node that the placement needs: S_fb's nfet stub over
+   its summing-node track, the OUT track under the hold switch's stub, and OUT beside the
+   OTA, where it hops over the run to inn on met3 with grounded met2 between. C1's met3
+   sheet covers the first two, so they have no such shield. No conversion has been run
+   on the changed core, so its effect on the code is not measured.
 
 Controller
 ----------

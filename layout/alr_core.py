@@ -609,7 +609,7 @@ def ota(layout):
     inn_top, inn_bottom = inn_lines[0][0], inn_lines[1][0]
     box(cell, "met2", inn_x - 0.16, inn_bottom - 0.175, inn_x + 0.16, inn_top + 0.175)
     inn_y = snap((inn_top + inn_bottom) / 2)
-    box(cell, "met2", edge_left, inn_y - 0.16, inn_x, inn_y + 0.16)
+    box(cell, "met2", edge_left + 0.2, inn_y - 0.16, inn_x, inn_y + 0.16)
     inp_top, inp_bottom = inp_lines[0][0], inp_lines[1][0]
     for y in (inp_top, inp_bottom):
         via2(cell, inp_x, y)
@@ -712,32 +712,38 @@ TRACK_GAP = 0.7     # tallest diffusion to the a track
 B_RISE = 0.35       # b via above the diffusion top, clear of the poly ends
 BAR_HEIGHT = 0.35   # poly bar height, holds one licon
 STUB = 0.3          # met2 port stub width
+EDGE = 0.145        # strip contact centre from a gate or the diffusion end
+SHIELDED = 0.285    # b strip contact centre from a shielded gate
 
 
-def fet(cell, model, finger, l, fingers, x, y, drop=GATE_DROP):
+def fet(cell, model, finger, l, fingers, x, y, drop=GATE_DROP, widths=None):
     """Draw diffusion and gates only; implants, wells and contacts are drawn by the caller."""
     if nm(finger) % 5 or finger < 0.42:
         raise ValueError(f"finger width {finger:g} um is off the 5 nm grid or under 0.42 um")
-    width = fingers * l + (fingers + 1) * STRIP
+    widths = widths or [STRIP] * (fingers + 1)
+    strips, gates = [], []
+    left = x
+    for index, strip in enumerate(widths):
+        strips.append(left)
+        left += strip
+        if index < fingers:
+            box(cell, "poly", left, y - drop, left + l, y + finger + 0.13)
+            gates.append((left, left + l))
+            left += l
+    width = left - x
     box(cell, "diff", x, y, x + width, y + finger)
-    gates = []
-    for index in range(fingers):
-        left = x + STRIP + index * (l + STRIP)
-        box(cell, "poly", left, y - drop, left + l, y + finger + 0.13)
-        gates.append((left, left + l))
-    strips = [x + index * (STRIP + l) for index in range(fingers + 1)]
     return {"x": x, "width": width, "height": finger, "gates": gates, "strips": strips}
 
 
-def strip_contacts(cell, left, y, height):
-    inner = left + 0.06
+def strip_contacts(cell, centre, y, height):
+    inner = centre - 0.085
     cuts(cell, "licon", inner, y, inner + 0.17, y + height, margin=(0.0, 0.06))
     box(cell, "li", inner, y - 0.02, inner + 0.17, y + height + 0.02)
     cuts(cell, "mcon", inner, y, inner + 0.17, y + height, margin=0.0)
 
 
-def strap(cell, left, bottom, top):
-    return box(cell, "met1", left + 0.03, bottom, left + 0.26, top)
+def strap(cell, centre, bottom, top):
+    return box(cell, "met1", centre - 0.115, bottom, centre + 0.115, top)
 
 
 def gate_pad(cell, x1, x2, y, centre, drop=GATE_DROP):
@@ -774,14 +780,16 @@ def supply_rail(cell, width, height):
     return box(cell, "met1", 0, height - RAIL, width, height)
 
 
-def switch_row(layout, name, parts, height=None):
+def switch_row(layout, name, parts, height=None, shield=False):
     """Draw MOSFETs in one row between a vssa rail below and a vdda rail above.
 
     Each part is (model, w, l, fingers, gate, strips, gap, share): strips names the net of each
     source or drain strip ("a" or "b"), gap is the space to the part before, and share joins
     the part's poly bar to the part before it.  Gates leave downwards to met2 stubs at the
     bottom edge; a rises to a met1 track and b to a met2 track above it, each with a met2
-    stub to the top edge.
+    stub to the top edge.  With shield, every gate between an a and a b strip carries grounded
+    li, met1 and met2 lines, the b strips widen to make room for them, and a grounded bar
+    runs between the a and b tracks.
     """
     cell = layout.create_cell(name)
     track = (RAIL + 0.14, RAIL + 0.14 + 0.23)
@@ -790,8 +798,14 @@ def switch_row(layout, name, parts, height=None):
     devices = []
     for model, w, l, fingers, gate, strips, gap, share in parts:
         x += gap
-        device = fet(cell, model, w / fingers, l, fingers, x, y)
+        widths = None
+        if shield:
+            widths = [(EDGE if k == 0 else SHIELDED) + (EDGE if k == fingers else SHIELDED)
+                      if net == "b" else STRIP for k, net in enumerate(strips)]
+        device = fet(cell, model, w / fingers, l, fingers, x, y, widths=widths)
         device.update(model=model, gate=gate, nets=strips, share=share)
+        device["centres"] = [left + (EDGE if k == 0 or net != "b" or not shield else SHIELDED)
+                             for k, (left, net) in enumerate(zip(device["strips"], strips))]
         devices.append(device)
         x += device["width"]
     tallest = max(device["height"] for device in devices)
@@ -799,6 +813,13 @@ def switch_row(layout, name, parts, height=None):
     # place the tracks and size the outline
     a_track = y + tallest + TRACK_GAP
     b_track = a_track + TRACK + 0.3
+    rise = B_RISE
+
+    # set b's vias on the diffusion, so that a ground bar fits between the tracks
+    if shield:
+        a_track -= 0.3
+        b_track = a_track + 2 * TRACK + 0.28
+        rise = -0.18
     natural = b_track + TRACK + 0.14 + RAIL
     if height is not None and height < natural:
         raise ValueError(f"{name}: height {height:g} um is under the {natural:g} um it needs")
@@ -826,31 +847,28 @@ def switch_row(layout, name, parts, height=None):
     # contact and strap the source and drain strips
     a_strips, b_strips = [], []
     for device in devices:
-        for left, net in zip(device["strips"], device["nets"]):
-            strip_contacts(cell, left, y, device["height"])
-            (a_strips if net == "a" else b_strips).append((left, device["height"]))
-    for left, _ in a_strips:
-        strap(cell, left, y - 0.06, a_track + TRACK)
-    for left, finger in b_strips:
-        landing = y + finger + B_RISE
-        strap(cell, left, y - 0.06, max(y + finger + 0.06, landing))
-        centre = left + STRIP / 2
-        via1(cell, centre, landing - 0.16, landing + 0.16, upper=0.15)
+        for centre, net in zip(device["centres"], device["nets"]):
+            strip_contacts(cell, centre, y, device["height"])
+            (a_strips if net == "a" else b_strips).append((centre, device["height"]))
+    for centre, _ in a_strips:
+        strap(cell, centre, y - 0.06, a_track + TRACK)
+    for centre, finger in b_strips:
+        landing = y + finger + rise
+        strap(cell, centre, y - 0.06, max(y + finger + 0.06, landing))
+        via1(cell, centre, landing - 0.16, landing + 0.16, upper=0.13 if shield else 0.15)
         box(cell, "met2", centre - 0.13, landing - 0.16, centre + 0.13, b_track + TRACK)
-    a_left = min(left for left, _ in a_strips)
-    a_right = max(left for left, _ in a_strips)
-    box(cell, "met1", a_left + 0.03, a_track, a_right + 0.26, a_track + TRACK)
-    b_left = min(left for left, _ in b_strips)
-    b_right = max(left for left, _ in b_strips)
-    box(cell, "met2", b_left + STRIP / 2 - STUB / 2, b_track, b_right + STRIP / 2 + STUB / 2, b_track + TRACK)
+    a_left = min(centre for centre, _ in a_strips)
+    a_right = max(centre for centre, _ in a_strips)
+    box(cell, "met1", a_left - 0.115, a_track, a_right + 0.115, a_track + TRACK)
+    b_left = min(centre for centre, _ in b_strips)
+    b_right = max(centre for centre, _ in b_strips)
+    box(cell, "met2", b_left - STUB / 2, b_track, b_right + STUB / 2, b_track + TRACK)
 
     # bring a and b to the top edge
     ports = {}
-    a_x = a_left + STRIP / 2
-    via1(cell, a_x, a_track, a_track + TRACK, upper=None)
-    ports["a"] = box(cell, "met2", a_x - STUB / 2, a_track, a_x + STUB / 2, height)
-    b_x = b_right + STRIP / 2
-    ports["b"] = box(cell, "met2", b_x - STUB / 2, b_track, b_x + STUB / 2, height)
+    via1(cell, a_left, a_track, a_track + TRACK, upper=None)
+    ports["a"] = box(cell, "met2", a_left - STUB / 2, a_track, a_left + STUB / 2, height)
+    ports["b"] = box(cell, "met2", b_right - STUB / 2, b_track, b_right + STUB / 2, height)
 
     # draw the poly bars, one pad each
     pads = {}
@@ -890,14 +908,48 @@ def switch_row(layout, name, parts, height=None):
     low, high = middle - 0.135, middle + 0.135
     box(cell, "li", INSET, low, width - INSET, high)
     cuts(cell, "mcon", INSET, low, width - INSET, high, margin=(0.06, 0.05))
-    box(cell, "met1", INSET, low, width - INSET, high)
+    ground = box(cell, "met1", INSET, low, width - INSET, high)
     box(cell, "met1", INSET, 0, INSET + 0.26, high)
     box(cell, "met1", width - INSET - 0.26, 0, width - INSET, high)
+
+    # shield each b strip from the a strips across its gates
+    # Unshielded, the straps faced each other 0.31 um apart along every finger, about 1 fF
+    # across each switch in the extracted core. Magic still counts fringe from a met2 stub to
+    # a met1 strap past a met1 line, so a met2 line rides on each met1 line.
+    if shield:
+        bar = (a_track + TRACK + 0.14, a_track + 2 * TRACK + 0.14)
+        for device in devices:
+            nets = device["nets"]
+            for index, (left, right) in enumerate(device["gates"]):
+                if {nets[index], nets[index + 1]} != {"a", "b"}:
+                    continue
+                edge, step = (right, 1) if nets[index + 1] == "b" else (left, -1)
+                middle = edge - step * 0.07
+                top = y + device["height"] + 0.02
+                box(cell, "li", edge + step * 0.03, low, edge + step * 0.03 - step * 0.17, top)
+                box(cell, "met1", middle - 0.07, low, middle + 0.07, a_track - 0.14)
+                box(cell, "met2", middle - 0.07, low, middle + 0.07, bar[1])
+                cuts(cell, "via", middle - 0.16, low, middle + 0.16, high, margin=(0.085, 0.055))
+                box(cell, "met2", middle - 0.13, low - 0.025, middle + 0.13, high + 0.025)
+
+        # ground a bar under the b track where it runs over the a track, open on met2 at stubs
+        crossings = sorted(centre for centre, _ in b_strips if a_left < centre < a_right)
+        if crossings:
+            start = crossings[0] - 0.425
+            box(cell, "met1", start, bar[0], a_right + 0.115, bar[1])
+            ends = [start] + [centre + 0.27 for centre in crossings]
+            starts = [centre - 0.27 for centre in crossings] + [a_right + 0.115]
+            for low_end, high_end in zip(ends, starts):
+                box(cell, "met2", low_end, bar[0], high_end, bar[1])
+                if high_end - low_end >= 0.26:
+                    via1(cell, snap((low_end + high_end) / 2), *bar, upper=None)
 
     # add the rails
     ports["vssa"] = ground_rail(cell, width)
     ports["vdda"] = supply_rail(cell, width, height)
     ports["well"] = well
+    ports["ground"] = ground
+    ports["diffusion"] = db.DBox(0, y, width, y + tallest)
     return cell, ports
 
 
@@ -909,7 +961,7 @@ def sumsw(layout, name, wd, height=None):
         ("pfet_01v8_lvt", 0.5, 0.35, 1, "on", ["a", "a"], 0.55, True),
         ("pfet_01v8_lvt", 1.0, 0.35, 1, "onb", ["a", "b"], 0.4, False),
     ]
-    return switch_row(layout, name, parts, height)
+    return switch_row(layout, name, parts, height, shield=True)
 
 
 def tgate(layout, name, wn, wp, height=None):
@@ -931,11 +983,12 @@ def drive(layout, name):
     top = y + device["height"]
     height = top + 0.5
     box(cell, "nsdm", x - 0.125, y - 0.125, right + 0.125, top + 0.125)
-    for left in device["strips"]:
-        strip_contacts(cell, left, y, device["height"])
+    centres = [left + STRIP / 2 for left in device["strips"]]
+    for centre in centres:
+        strip_contacts(cell, centre, y, device["height"])
 
     # strap vr and plate to the top edge and vssa down to the rail
-    vr_strip, plate_strip, ground_strip = device["strips"]
+    vr_strip, plate_strip, ground_strip = centres
     ports = {
         "vr": strap(cell, vr_strip, y - 0.06, height),
         "plate": strap(cell, plate_strip, y - 0.06, height),
@@ -1246,6 +1299,17 @@ def integrator(layout):
     y_stub = stubs["y"][0]
     box(top, "met2", y_stub.left, y_stub.top, y_stub.right, y_track[1])
 
+    # shield S_fb's out strip and stub from the hold switch's sum side at their shared edge
+    edge = ports["hsum"]["vssa"].left
+    ground = ports["hsum"]["ground"]
+    diffusion = ports["hsum"]["diffusion"]
+    box(top, "li", edge - INSET, ground.bottom, edge + INSET, ground.top)
+    box(top, "li", edge - 0.085, ground.bottom, edge + 0.085, diffusion.top + 0.3)
+    box(top, "met1", edge - 0.4, 0, edge + 0.4, ground.top)
+    box(top, "met1", edge - 0.13, 0, edge + 0.13, ports["hsum"]["vdda"].bottom - 0.14)
+    via1(top, edge, diffusion.top + 0.5, diffusion.top + 0.82)
+    box(top, "met2", edge - 0.155, diffusion.top + 0.5, edge + 0.145, sum_track[0] - 0.14)
+
     # ground the sum track's south side between its stubs, tied up between two bottom dummies
     ground_south = (stubs["sum"][1].right + SPACE, stubs["sum"][2].left - SPACE)
     box(top, "met2", ground_south[0], vcm_track[0], ground_south[1], vcm_track[1])
@@ -1258,12 +1322,12 @@ def integrator(layout):
     box(top, "met2", y_stub.left, y_track[0], hub["y"] + LINE / 2, y_track[1])
     box(top, "met2", y_stub.right + 0.145, ground_mid[0], hub["ground_middle"] + LINE / 2, ground_mid[1])
     lines = {
-        "ground_west": (ground_top[0], height - 1.9),
+        "ground_west": (ground_top[0], height),
         "y": (y_track[0], height),
-        "ground_middle": (ground_mid[0], height - 1.9),
+        "ground_middle": (ground_mid[0], height),
         "sum": (sum_track[0], height),
         "ground_east": (sum_track[0], strap_y - 0.45),
-        "ground_east_upper": (strap_y + 0.45, height - 1.9),
+        "ground_east_upper": (strap_y + 0.45, height),
     }
     for name, (low, high) in lines.items():
         x = hub[name.replace("_upper", "")]
@@ -1297,8 +1361,14 @@ def integrator(layout):
     box(top, "met3", vcm_x - PATCH / 2, inp_y - 0.2, inp_x + 0.2, inp_y + 0.2)
 
     # take out up the gap and east along the north edge to the OTA's out
+    # Out hops over the summing node's run to inn on met3, with grounded met2 between.
     out_stub = ports["hout"]["a"]
-    box(top, "met2", out_stub.left, out_stub.top, out_stub.right, height)
+    hop = (inn_y - 0.63, inn_y + 0.63)
+    box(top, "met2", out_stub.left, out_stub.top, out_stub.right, hop[0])
+    box(top, "met2", out_stub.left, hop[1], out_stub.right, height)
+    for y in hop:
+        via2(top, out_x, y)
+    box(top, "met3", out_x - PATCH / 2, hop[0], out_x + PATCH / 2, hop[1])
     trunk = (height - 1.38, height - 0.98)
     east = ota_at["out"][0] - 0.6
     box(top, "met2", out_stub.left, trunk[0], east + PATCH / 2, trunk[1])
@@ -1310,6 +1380,11 @@ def integrator(layout):
     via1(top, hub["ground_east"], *tie)
     box(top, "met1", hub["ground_east"], tie[0], row_end + 0.77, tie[1])
     box(top, "met1", row_end + 0.27, 1.5, row_end + 0.77, tie[1])
+
+    # shield out from the OTA's inputs up the gap, and under its hop over sum
+    via1(top, row_end - 0.115, *tie)
+    box(top, "met2", row_end - 0.265, tie[0], row_end + 0.035, trunk[0] - 0.14)
+    box(top, "met2", out_x - 0.5, inn_y - 0.3, row_end, inn_y + 0.3)
 
     # join the hold switches' gates: sholdb on met2 along the edge, shold over it on met3
     low_hold = ports["hsum"]["onb"], ports["hout"]["onb"]

@@ -8,14 +8,17 @@
 
 * integration settings
 * XSPICE bridges would cut trtol to 1, which doubles the run time, so xtrtol restores it.
-* At the default reltol, even with storage capacitance on the phase generator's latches,
-* Gear with bypass and a 50 ns step bound let a conversion at slow end at code 20 with
-* KLU, so the decks keep reltol 1e-4 with Gear integration and KLU, and tran's default
-* step bound of 5 ns (doc/design_notes.rst). Codes against reltol 1e-5 are recorded there.
-.options xtrtol=7 klu method=gear reltol=1e-4
+* Gear with KLU runs at the default tolerances, and the conversion decks bound the step at
+* 50 ns. Decks that measure a charge residue or a hold error tighten reltol themselves.
+.options xtrtol=7 klu method=gear
 
 * supplies
-vdda vdda 0 {vdd}
+* VDDA comes through 1 Ohm and 10 nF, like the references. With an ideal source on VDDA
+* the comparator's SR latch flipped numerically in conversions at slow at the default
+* tolerances (doc/design_notes.rst).
+vdda vdda_src 0 {vdd}
+rvdda vdda_src vdda 1
+cvdda vdda 0 10n
 vddd vddd 0 {vdd}
 
 * references through their source impedances

@@ -163,16 +163,10 @@ benches/runs.toml, and their results are in doc/design_review.rst.
 
 ## Run time
 
-One conversion at 3C1/4 on the extracted core, at reltol 1e-4 with Gear and KLU as the
-conversion benches run it, is far over its budget of 4 CPU-minutes: a plain ngspice run of
-the CI's conv_q3 deck at tt took 69.6 CPU-minutes (601,979 Newton iterations, code 47) with
-about seventeen simulations sharing the eight cores, which at the 1.9 ms an iteration measured
-alone is about 19 CPU-minutes alone (an estimate); an earlier conversion at
-reltol 1e-4 on the schematic took 11.7 CPU-minutes alone. The whole of CI was not measured
-on an idle machine in this state: the run of commit 7e9c535 above was slowed and cut by other
-runs. At the default tolerances a conversion takes about 8 CPU-minutes alone, but latches in
-the phase generator and the comparator then settled in the wrong state in single large time
-steps, even with storage capacitance on the latches (one conversion at slow read 20), so the
-benches run at reltol 1e-4 (doc/design_notes.rst, "A conversion's CPU time", with three
-recorded attempts). Both items stay in signoff/pending. The conversion benches may run for
-90 minutes each.
+One conversion at 3C1/4 on the extracted core takes about 232,000 Newton iterations at the
+default tolerances with Gear, KLU and a 50 ns step bound, as the conversion benches run it:
+860 CPU-seconds at tt with up to eight simulations sharing the eight cores, and 747 at fast
+with at most two beside it, against a budget of 4 CPU-minutes (doc/design_notes.rst, "A
+conversion's CPU time"). The codes agree with runs at reltol 1e-5. The whole of CI has not
+been measured in this state yet. Both items stay in signoff/pending. The conversion benches
+may run for 90 minutes each.
