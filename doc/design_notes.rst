@@ -256,6 +256,15 @@ Latches settled in the wrong state at large time steps
    its package and decoupling, and the conversions at tt, slow and fast read 48 at the
    default reltol, as the reltol 1e-5 references do.
 
+   That was not enough. In the CI run of commit 1d3aa24 (the same setting, run by the
+   sign-off) the conversion at slow read code 1, while tt, fast, conv_q1, conv_zero and
+   three mismatch seeds were right. The cause common to every flip is the charge
+   tolerance: the step control accepts a step when its charge error is below trtol times
+   reltol·q plus chgtol, and the default chgtol of 10 fC is more than the 20 fF stores hold
+   (about 32 fC at 1.6 V), so a latch that swaps its state within one step passes the
+   test. The decks now set chgtol to 1 fC (benches/include/sources.inc), the setting that
+   held in every run made with it, at about 1.7 times the iterations of the default.
+
 Comparator
 ----------
 

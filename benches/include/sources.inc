@@ -8,9 +8,11 @@
 
 * integration settings
 * XSPICE bridges would cut trtol to 1, which doubles the run time, so xtrtol restores it.
-* Gear with KLU runs at the default tolerances, and the conversion decks bound the step at
-* 50 ns. Decks that measure a charge residue or a hold error tighten reltol themselves.
-.options xtrtol=7 klu method=gear
+* Gear with KLU runs at the default reltol, and the conversion decks bound the step at 50 ns.
+* chgtol is 1 fC, because the default 10 fC is more than a latch store of 20 fF holds, so the
+* step control could not see a latch flip (doc/design_notes.rst). Decks that measure a charge
+* residue tighten reltol themselves.
+.options xtrtol=7 klu method=gear chgtol=1e-15
 
 * supplies
 * VDDA comes through 1 Ohm and 10 nF, like the references. With an ideal source on VDDA

@@ -163,10 +163,10 @@ benches/runs.toml, and their results are in doc/design_review.rst.
 
 ## Run time
 
-One conversion at 3C1/4 on the extracted core takes about 232,000 Newton iterations at the
-default tolerances with Gear, KLU and a 50 ns step bound, as the conversion benches run it:
-860 CPU-seconds at tt with up to eight simulations sharing the eight cores, and 747 at fast
-with at most two beside it, against a budget of 4 CPU-minutes (doc/design_notes.rst, "A
-conversion's CPU time"). The codes agree with runs at reltol 1e-5. The whole of CI has not
-been measured in this state yet. Both items stay in signoff/pending. The conversion benches
-may run for 90 minutes each.
+One conversion at 3C1/4 on the extracted core takes about 400,000 Newton iterations with Gear,
+KLU, the default reltol, chgtol at 1 fC and a 50 ns step bound, as the conversion benches run
+it: about 29 CPU-minutes at tt with eight simulations sharing the eight cores, against a
+budget of 4 (doc/design_notes.rst, "A conversion's CPU time", where the default chgtol took
+about 230,000 iterations but let a latch flip at slow). The codes agree with runs at reltol
+1e-5. The whole of CI has not been measured in this state yet. Both items stay in
+signoff/pending. The conversion benches may run for 90 minutes each.
