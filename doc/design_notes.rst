@@ -98,15 +98,14 @@ A conversion's CPU time
    Removing the Schmitt triggers of the RC delays (phase-generator entry) had already saved
    about 350 iterations an edge, and the decks end 1.5 us after the last DONE they can give.
 
-   The flips that kept the decks at reltol 1e-4 were then traced to the comparator's SR
-   latch (next entry), and three changes let the conversions run at the default reltol:
-   the SR latch's stores carry 20 fF each, VDDA reaches the macro through 1 Ohm and 10 nF,
-   and the comparator is strobed only while an extraction mode is latched, because the
-   controller reads no decision in any other cycle. Without the strobe, the idle and
-   accumulation cycles took 26% fewer iterations (27,511 against 37,418 over the first
-   24 us at tt). The decks now run Gear with KLU at the default tolerances and bound the
-   step at 50 ns. Plain ngspice runs of conv_q3's deck on the extracted core (shielded,
-   next section), each with up to eight runs sharing the eight cores:
+   The flips that kept the decks at reltol 1e-4 were then looked for in saved waveforms.
+   One was in the comparator's SR latch (next entry). Two changes came out of it: the SR
+   latch's stores carry 20 fF each, and the comparator is strobed only while an extraction
+   mode is latched, because the controller reads no decision in any other cycle. Without
+   the strobe, the idle and accumulation cycles took 26% fewer iterations (27,511 against
+   37,418 over the first 24 us at tt). Plain ngspice runs of conv_q3's deck on the
+   extracted core (shielded, next section) at the default reltol with Gear, KLU and a 50 ns
+   bound, each with up to eight runs sharing the eight cores:
 
    ===================================  ========  ======  ==========  ============
    Setting                              Corner    Code    Iterations  CPU-seconds
@@ -124,13 +123,21 @@ A conversion's CPU time
                                         fast      48      1,020,977
    ===================================  ========  ======  ==========  ============
 
-   One conversion now takes about 230,000 iterations, 3.3 to 3.7 ms each with the cores
-   shared (the run at fast had at most two others beside it): 12.5 to 14.3 CPU-minutes,
-   three times the budget of 4 CPU-minutes, so signoff/pending keeps the item. No
-   conversion was timed alone in this state. About 54% of the device evaluations are the phase generator's 275
-   transistors, and the drawn core's 132 transistors (63 in its schematic, because every
-   finger is a device) are another quarter, so the next saving would come from a smaller
-   phase generator.
+   Neither setting that passed these runs held in the sign-off. In the CI run of commit
+   1d3aa24 (default reltol, VDDA through 1 Ohm and 10 nF) the conversion at slow read
+   code 1, and in the CI run of commit f26313c (the same with chgtol at 1 fC) the
+   conversion at slow read 20 and the third mismatch seed 3, while tt, fast, conv_q1,
+   conv_zero and the other seeds that finished read right. Both runs were stopped once
+   those codes were in. The flips depend on the exact sequence of steps, so a setting
+   cannot be judged from a handful of runs. The decks are back at reltol 1e-4 with Gear,
+   KLU and tran's default 5 ns bound, with VDDA ideal, the setting under which no
+   conversion has flipped in any run. One conversion at 3C1/4 there takes about 600,000
+   iterations, far over the budget of 4 CPU-minutes, and signoff/pending keeps the item.
+   About 54% of the device evaluations are the phase generator's 275 transistors, and the
+   drawn core's 132 transistors (63 in its schematic, because every finger is a device)
+   are another quarter. What remains is in the circuit: latches whose stores cannot hold
+   two solutions in one step (a store written by strong devices and held by a keeper too
+   weak to regenerate within a step of a few ns), and a smaller phase generator.
 
 The shift benches lost their C2 variants to the drawn cells
    When the C2 arrays became drawn cells, they left the configuration's library, and
@@ -249,21 +256,18 @@ Latches settled in the wrong state at large time steps
    after the flip did not flip with the latch on its own ideal supply, with Sparse and
    pivrel 1e-2, or with a 20 ns bound, and flipped with itl4 at 100; a whole conversion
    with chgtol at 3e-15 flipped in the 23rd extraction (code 21). Only chgtol 1e-15 and
-   reltol 1e-4 held in every run made, at 1.7 and 2.6 times the iterations. With an ideal source
-   on VDDA every block's devices meet in one branch row of the matrix, and the runs point
-   at errors in that row's solution in steps where many nodes move at once. VDDA now
-   comes through 1 Ohm and 10 nF (benches/include/sources.inc), as a supply does through
-   its package and decoupling, and the conversions at tt, slow and fast read 48 at the
+   reltol 1e-4 held in the plain runs made, at 1.7 and 2.6 times the iterations. With an
+   ideal source on VDDA every block's devices meet in one branch row of the matrix, and
+   these runs pointed at errors in that row's solution in steps where many nodes move at
+   once. With VDDA through 1 Ohm and 10 nF, as a supply comes through its package and
+   decoupling, the plain runs at tt, slow and fast read 48 at the
    default reltol, as the reltol 1e-5 references do.
 
-   That was not enough. In the CI run of commit 1d3aa24 (the same setting, run by the
-   sign-off) the conversion at slow read code 1, while tt, fast, conv_q1, conv_zero and
-   three mismatch seeds were right. The cause common to every flip is the charge
-   tolerance: the step control accepts a step when its charge error is below trtol times
-   reltol·q plus chgtol, and the default chgtol of 10 fC is more than the 20 fF stores hold
-   (about 32 fC at 1.6 V), so a latch that swaps its state within one step passes the
-   test. The decks now set chgtol to 1 fC (benches/include/sources.inc), the setting that
-   held in every run made with it, at about 1.7 times the iterations of the default.
+   That was not enough: the sign-off's own runs still flipped at slow and in one mismatch
+   seed, with VDDA through 1 Ohm and 10 nF and with chgtol at 1 fC ("A conversion's CPU time"). The
+   default chgtol of 10 fC is more than a 20 fF store holds (about 32 fC at 1.6 V), so the
+   step control can accept a step in which a latch swaps its state, but tightening it to
+   1 fC did not stop the flips either. The decks went back to reltol 1e-4, VDDA ideal.
 
 Comparator
 ----------

@@ -8,19 +8,13 @@
 
 * integration settings
 * XSPICE bridges would cut trtol to 1, which doubles the run time, so xtrtol restores it.
-* Gear with KLU runs at the default reltol, and the conversion decks bound the step at 50 ns.
-* chgtol is 1 fC, because the default 10 fC is more than a latch store of 20 fF holds, so the
-* step control could not see a latch flip (doc/design_notes.rst). Decks that measure a charge
-* residue tighten reltol themselves.
-.options xtrtol=7 klu method=gear chgtol=1e-15
+* At the default reltol, with or without chgtol at 1 fC, latches settled in the wrong state
+* in single large steps in some conversions (doc/design_notes.rst), so the decks keep
+* reltol 1e-4 with Gear and KLU and tran's default step bound of 5 ns.
+.options xtrtol=7 klu method=gear reltol=1e-4
 
 * supplies
-* VDDA comes through 1 Ohm and 10 nF, like the references. With an ideal source on VDDA
-* the comparator's SR latch flipped numerically in conversions at slow at the default
-* tolerances (doc/design_notes.rst).
-vdda vdda_src 0 {vdd}
-rvdda vdda_src vdda 1
-cvdda vdda 0 10n
+vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
 
 * references through their source impedances

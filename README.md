@@ -163,10 +163,12 @@ benches/runs.toml, and their results are in doc/design_review.rst.
 
 ## Run time
 
-One conversion at 3C1/4 on the extracted core takes about 400,000 Newton iterations with Gear,
-KLU, the default reltol, chgtol at 1 fC and a 50 ns step bound, as the conversion benches run
-it: about 29 CPU-minutes at tt with eight simulations sharing the eight cores, against a
-budget of 4 (doc/design_notes.rst, "A conversion's CPU time", where the default chgtol took
-about 230,000 iterations but let a latch flip at slow). The codes agree with runs at reltol
-1e-5. The whole of CI has not been measured in this state yet. Both items stay in
-signoff/pending. The conversion benches may run for 90 minutes each.
+One conversion at 3C1/4 on the extracted core, at reltol 1e-4 with Gear, KLU and tran's
+default 5 ns bound as the conversion benches run it, takes about 600,000 Newton iterations,
+far over its budget of 4 CPU-minutes. At the default reltol it takes about 230,000 (12.5 to
+14.3 CPU-minutes with the cores shared), but conversions in the sign-off's own runs then
+read wrong codes at slow and in one mismatch seed, from latches that settle in the wrong
+state in single large steps (doc/design_notes.rst, "A conversion's CPU time"). CI at
+reltol 1e-4 ran past its 120 minutes on the commit before these changes and has not been
+measured since. Both items stay in signoff/pending. The conversion benches may run for 90
+minutes each.
