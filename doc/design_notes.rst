@@ -119,6 +119,9 @@ A conversion's CPU time
    chgtol 3e-15, VDDA ideal             slow      21      281,412     1157
    chgtol 1e-15, VDDA ideal             tt        48      399,750     1742
    chgtol 1e-15, VDDA ideal             slow      48      399,238     1778
+   reltol 1e-4, 5 ns bound, VDDA ideal  tt        48      542,772     1408
+   reltol 1e-4, 5 ns bound, VDDA ideal  slow      48      563,836     1497
+   reltol 1e-4, 5 ns bound, VDDA ideal  fast      48      530,282     1446
    reltol 1e-5, 5 ns bound, VDDA ideal  tt/slow/  48/48/  987,837 to  4297 to 4506
                                         fast      48      1,020,977
    ===================================  ========  ======  ==========  ============
@@ -131,8 +134,10 @@ A conversion's CPU time
    those codes were in. The flips depend on the exact sequence of steps, so a setting
    cannot be judged from a handful of runs. The decks are back at reltol 1e-4 with Gear,
    KLU and tran's default 5 ns bound, with VDDA ideal, the setting under which no
-   conversion has flipped in any run. One conversion at 3C1/4 there takes about 600,000
-   iterations, far over the budget of 4 CPU-minutes, and signoff/pending keeps the item.
+   conversion has flipped in any run. One conversion at 3C1/4 there takes 530,000 to
+   564,000 iterations, 23 to 25 CPU-minutes with three runs side by side (the reltol 1e-4
+   rows above, the only three runs then on the machine), six times the budget of 4
+   CPU-minutes, and signoff/pending keeps the item.
    About 54% of the device evaluations are the phase generator's 275 transistors, and the
    drawn core's 132 transistors (63 in its schematic, because every finger is a device)
    are another quarter. What remains is in the circuit: latches whose stores cannot hold
