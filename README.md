@@ -103,11 +103,15 @@ script (tests/faults/core_no_inn_via.patch) fails LVS of alr_integrator, caught 
 configuration's run. Removing the bias's PD clamps (tests/faults/bias_no_pd_clamp.patch) fails
 pd_bias_off, caught in the converter configuration's run (faults: 1 of 1 passed).
 
-The codes at 3C1/4 equal those of conv_q3 at reltol 1e-5 (`make conv-ref`, extracted core):
-47 at tt, slow and fast. They read one below 64·dC/C1 = 48: the drawn core's capacitance from
-OUT and from Y to the summing node is reset by S_fb and S_x every cycle, which reads about
-0.8 LSB low (doc/design_notes.rst); the schematic read 48. Near full scale at fast with VR at 0.35 V
-(`make conv-top`, extracted, run apart on shared cores) the code is 61 for 64·dC/C1 = 62.52,
+The codes at 3C1/4 in that run equal those of conv_q3 at reltol 1e-5 (`make conv-ref`,
+extracted core): 47 at tt, slow and fast, one below 64·dC/C1 = 48, because the core then
+held 1.99 fF from OUT and 1.46 fF from Y to the summing node. With the shields now drawn
+around S_fb and S_x (0.20 fF and 0.09 fF), the comparator strobed only in extraction and
+20 fF on its SR latch, plain ngspice runs of conv_q3's deck read 48 at tt, slow and fast,
+both at reltol 1e-5 and at the benches' reltol 1e-4 (doc/design_notes.rst, "A conversion's
+CPU time"); the sign-off has not run this state to its end. Near full scale at fast with VR
+at 0.35 V, before the shields (`make conv-top`, extracted, run apart on shared cores), the code
+is 61 for 64·dC/C1 = 62.52,
 1.52 below. At the crossings of the
 specification's ranges every block bench holds its rows (doc/crossings.rst).
 
