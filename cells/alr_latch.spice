@@ -83,9 +83,9 @@ xqb_p1 qb1 sa vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 xqb_p2 qb q qb1 vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xqb_p1
 
 * latch stores
-* Each side carries about 20 fF of MIM, as the phase generator's latches do, so that a kick
-* coupled in while set and reset are both low cannot write the latch. The numerical flips
-* of this latch seen at slow are a matter of the simulator's tolerances (doc/design_notes.rst).
+* Each side carries about 20 fF of MIM, as the phase generator's latches do. They were added
+* against a numerical flip of this latch at slow at the default reltol, which they did not
+* stop alone; the benches run at reltol 1e-4 (doc/design_notes.rst).
 xcq q vssa sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ about 20 fF
 xcqb qb vssa sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ as xcq, so both sides load alike
 
