@@ -169,7 +169,8 @@ benches/runs.toml, and their results are in doc/design_review.rst.
 
 One conversion at 3C1/4 on the extracted core, at reltol 1e-4 with Gear, KLU and tran's
 default 5 ns bound as the conversion benches run it, takes 530,000 to 564,000 Newton
-iterations and 23 to 25 CPU-minutes at tt, slow and fast with three runs side by side, far
+iterations and 23 to 25 CPU-minutes at tt, slow and fast with three runs side by side (plain
+ngspice runs of conv_q3's deck on the circuit of commit a19d8b3, extracted core), far
 over its budget of 4 CPU-minutes; the codes are 48 at each corner, as at reltol 1e-5. At the default reltol it takes about 230,000 (12.5 to
 14.3 CPU-minutes with the cores shared), but conversions in the sign-off's own runs then
 read wrong codes at slow and in one mismatch seed, from latches that settle in the wrong
