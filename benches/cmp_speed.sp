@@ -47,7 +47,7 @@ ccmp cmp 0 10f
 
 .control
 set num_threads=1
-save v(cmp) v(strobe) v(xdut.outp) v(xdut.outn) i(vdda) i(vsense)
+save v(cmp) v(strobe) v(xdut.outp) v(xdut.outn) v(xdut.xlat.m) i(vdda) i(vsense)
 tran 0.2n 9u
 
 * decision times, each against the opposite previous decision
@@ -72,6 +72,12 @@ let load_step_pf = 1e12*charge_step/0.7
 meas tran idd_avg avg i(vdda) from=2u to=7u
 let idd_ua = -1e6*idd_avg
 
+* droop of the dynamic decision store, from 20 ns after the high decision at 7 us to 520 ns,
+* which is past the controller's read at the next clock edge
+meas tran m_held find v(xdut.xlat.m) at=7.02u
+meas tran m_late find v(xdut.xlat.m) at=7.52u
+let store_droop_mv = 1e3*(m_held - m_late)
+
 * power-down current and output
 meas tran idd_pd_avg avg i(vdda) from=8.5u to=9u
 let idd_pd_na = -1e9*idd_pd_avg
@@ -79,6 +85,6 @@ meas tran cmp_before_pd find v(cmp) at=7.5u
 meas tran cmp_pd find v(cmp) at=9u
 
 print fall_after_small fall_after_overdrive rise_after_small rise_after_overdrive
-print resolve_ns gain_preamp idd_ua load_step_pf idd_pd_na cmp_before_pd cmp_pd
+print resolve_ns gain_preamp idd_ua load_step_pf idd_pd_na cmp_before_pd cmp_pd m_held store_droop_mv
 .endc
 .end

@@ -5,7 +5,7 @@ conversion at zero difference
 .control
 set num_threads=1
 save v(start) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(ovf) i(vdda)
-tran 5n 92u
+tran 5n 92u 0 50n
 .include benches/include/readout.inc
 let x_in = 0
 print x_in

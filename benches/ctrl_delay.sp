@@ -13,12 +13,12 @@ set num_threads=1
 save v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 
 * convert with the mode outputs 0.1 ns, then 5 ns after the clock edge
-tran 5n 150u
+tran 5n 150u 0 50n
 .include benches/include/readcode.inc
 set code_fast_ctrl = "$&code"
 alterparam tdelay=5n
 reset
-tran 5n 150u
+tran 5n 150u 0 50n
 .include benches/include/readcode.inc
 set code_slow_ctrl = "$&code"
 

@@ -12,7 +12,7 @@ xdc3 cs cx sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
 set num_threads=1
 save i(vdda) v(xdut.out) v(vcm) v(acc) v(pd)
 * The clock keeps running with PD high, as it must for the wake-up count.
-tran 5n 60u
+tran 5n 60u 0 50n
 let vhalf = 0.5*@vdda[dc]
 
 * Check that the conversion was accumulating with OUT above VCM when PD rose

@@ -70,26 +70,23 @@ xib_p sb xb sb1 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 p
 xib_w sb1 winb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as xia_w
 xib_c sb winb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as xia_c
 
-* NOR latch, q forced low by pd
-xq_n1 q sb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xq_n2 q qb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xq_n3 q pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xq_p1 q1 pd vdda vdda sky130_fd_pr__pfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ three in series; off in power-down
-xq_p2 q2 sb q1 vdda sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ three in series
-xq_p3 q qb q2 vdda sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ three in series
-xqb_n1 qb sa vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xqb_n2 qb q vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xqb_p1 qb1 sa vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two in series, wide for qb's rise into its store
-xqb_p2 qb q qb1 vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xqb_p1
-
-* latch stores
-* Each side carries about 20 fF of MIM, as the phase generator's latches do. They were added
-* against a numerical flip of this latch at slow at the default reltol, which they did not
-* stop alone; the benches run at reltol 1e-4 (doc/design_notes.rst).
-xcq q vssa sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ about 20 fF
-xcqb qb vssa sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ as xcq, so both sides load alike
+* decision store, forced low by pd
+* sa writes m high through a PMOS pair, sb and pd pull it low. m is dynamic: it has no keeper,
+* and holds its 30 fF from one decision to the controller's read a cycle later; its NMOS leak
+* it down by well under 0.1 V in that time at ff, 85 C. A store that only leaks has one solution
+* in every time step: a cross-coupled NOR latch here, with 20 fF stores, swapped its state in a
+* single 1.9 ns step of a conversion at the default tolerances (doc/design_notes.rst).
+xsan_n san sa vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xsan_p san sa vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2.4x the NMOS, near mid-rail trip
+xm_p1 m1 pd vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ off in power-down; wide, in series with xm_p2
+xm_p2 m san m1 vdda sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ writes m high within the decision window at slow
+xm_n1 m sb vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ writes m low within the decision window at slow
+xm_n2 m pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, holds m low in power-down
+xcm m vssa sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 $ about 30 fF, against leakage and kicks
+xmi_n mn m vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xmi_p mn m vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off in power-down
 
 * output buffer
-xo_n cmp qb vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives a few gates and wire
-xo_p cmp qb vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ off in power-down
+xo_n cmp mn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives a few gates and wire
+xo_p cmp mn vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ off in power-down
 .ends

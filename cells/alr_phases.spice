@@ -69,18 +69,18 @@ xmpr sharp ramp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.25 ad=0.44 as=0.44 pd=
 xout y sharp vdd vss alr_phases_inv
 .ends
 
-* static latch, transparent while en is high
-* Its store node carries about 20 fF of MIM. With only its gates' 2 fF, the mode latches
-* and the pp latch were seen to flip together in single 0.4 ns steps of a conversion
-* at the default tolerances, see doc/design_notes.rst.
+* dynamic latch, transparent while en is high
+* The store has no keeper. en opens it once every cycle, so it holds for under 1 us, and in
+* power-down it stays open. Its 40 fF of MIM hold it against the pass gate's leakage and
+* coupled kicks between writes. A store that only leaks has one solution in every time step:
+* a static latch here, with an inverter keeper, swapped its state in single steps of a
+* conversion at the default tolerances (doc/design_notes.rst).
 .subckt alr_phases_latch d en enb q qb vdd vss
 xmni d en store vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum pass gate
 xmpi d enb store vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum pass gate
 xq q store vdd vss alr_phases_inv
 xqb qb q vdd vss alr_phases_inv
-xmnf qb enb store vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum keeper gate
-xmpf qb en store vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum keeper gate
-xcs store vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ about 20 fF: store holds its state through a coupled kick
+xcs store vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ about 40 fF: leakage and kicks move it by mV
 .ends
 
 * break-before-make select pair
@@ -123,10 +123,13 @@ xn1d n1b n1d vdda vssa alr_phases_delay rl=150 cw=7
 xn2d n2b n2d vdda vssa alr_phases_delay rl=150 cw=7
 
 * Hold the plate phase from phi2 delayed to phi1 delayed
-xpps ppb n2d pp vdda vssa alr_phases_nor2
-xppr pp n1d ppb vdda vssa alr_phases_nor2
-xcpp pp vssa sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ about 20 fF each, as the mode latches' stores
-xcppb ppb vssa sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ as xcpp, so pp and ppb load alike
+* ppb is a dynamic store: n2d pulls it low, n1d (through n1dn) pulls it high, and it floats only
+* in the non-overlap gaps of about 10 to 20 ns between them. n1d and n2d are never high together,
+* and in power-down n1d holds it high.
+xppw_n ppb n2d vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ 2x minimum, starts the plate phase
+xppw_p ppb n1dn vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as a 2x inverter's PMOS, ends the plate phase
+xcppb ppb vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ about 10 fF, against kicks while it floats
+xppi pp ppb vdda vssa alr_phases_inv wn=0.84 wp=2
 
 * Open the mode latches late in phi1
 * en is taken two gates after n1d so that the plate phase has ended before

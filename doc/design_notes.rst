@@ -274,6 +274,22 @@ Latches settled in the wrong state at large time steps
    step control can accept a step in which a latch swaps its state, but tightening it to
    1 fC did not stop the flips either. The decks went back to reltol 1e-4, VDDA ideal.
 
+   The stores are now dynamic, so none of them has a second solution in any step. Every
+   flip seen was a bistable store (a mode latch, the pp latch, the comparator's SR latch)
+   whose regenerating devices could swap it within one step: a gate gives about 100 uA,
+   which moves 20 fF by 1.6 V in 0.3 ns, far less than the steps of 0.4 to 1.9 ns in which
+   the flips happened. A weak keeper was tried first: an inverter of 0.42/15 devices loaded
+   the store's reader with some 200 fF of gate and slowed the comparator's decision to
+   3.9 ns at slow (cmp_speed); with the long devices' gates tied to the rails their
+   channels (about 55 fF each) drew the comparator's store down from 1.6 V to 0 within a
+   microsecond. A store without a keeper only leaks, so it has one state in every step.
+   The mode latches are rewritten once a cycle in late phi1 and are transparent in
+   power-down; the plate-phase store floats only in the 10 to 20 ns non-overlap gaps;
+   the comparator's store is written by every decision, forced low in power-down, and
+   read by the controller at the next falling clock edge (own row cmp_store_droop, its
+   fall over 500 ns after a high decision). The conversion decks run Gear with KLU at the
+   default tolerances with tran's 5 ns bound.
+
 Comparator
 ----------
 

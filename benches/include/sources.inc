@@ -8,10 +8,10 @@
 
 * integration settings
 * XSPICE bridges would cut trtol to 1, which doubles the run time, so xtrtol restores it.
-* At the default reltol, with or without chgtol at 1 fC, latches settled in the wrong state
-* in single large steps in some conversions (doc/design_notes.rst), so the decks keep
-* reltol 1e-4 with Gear and KLU and tran's default step bound of 5 ns.
-.options xtrtol=7 klu method=gear reltol=1e-4
+* Gear with KLU at the default tolerances; the conversion decks bound the step at 50 ns. The
+* macro's stores are dynamic (no keeper), so none has a second solution that a large step could
+* land in (doc/design_notes.rst, "Latches settled in the wrong state").
+.options xtrtol=7 klu method=gear
 
 * supplies
 vdda vdda 0 {vdd}
