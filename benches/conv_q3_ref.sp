@@ -2,6 +2,8 @@ conversion at three quarters of C1 at reltol 1e-5, the reference for the sign-of
 * The same input as conv_q3; the code must agree with conv_q3's at the same corner.
 .param vr_volts=0.3 tdelay=0.5n t_pd=2u t_start=8u t_up=1
 .include benches/include/converter.inc
+* a measurement of small charges or a reference: no device bypass
+.options bypass=0
 .options reltol=1e-5
 
 * dC = 3 C1/4 as three C1 units

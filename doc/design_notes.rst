@@ -287,8 +287,11 @@ Latches settled in the wrong state at large time steps
    power-down; the plate-phase store floats only in the 10 to 20 ns non-overlap gaps;
    the comparator's store is written by every decision, forced low in power-down, and
    read by the controller at the next falling clock edge (own row cmp_store_droop, its
-   fall over 500 ns after a high decision). The conversion decks run Gear with KLU at the
-   default tolerances with tran's 5 ns bound.
+   fall over 500 ns after a high decision). In a plain ngspice run of the phases deck at
+   fast (ff, 1.98 V, 85 C) with the stores saved, the five mode stores stayed within
+   10.5 mV of a rail whenever they were closed, through 17 us of mode changes. The
+   conversion decks run Gear with KLU at the default tolerances and bound the step at
+   50 ns.
 
 Comparator
 ----------

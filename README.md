@@ -50,33 +50,32 @@ and the OTA with its common-centroid input pair, interdigitated mirrors and Mill
 
 ## Results
 
-The figures below come from the sign-off runs of CI on a clean clone of commit 7e9c535
+The figures below come from the sign-off runs of CI on a clean clone of commit d32ba60
 (`bash .ci/run`, which runs `signoff run signoff/alrslope_core.toml` and then
-`signoff run signoff/alrslope.toml`), except where a cell names another run. That run did not
-finish: it shared the eight cores with up to nine other simulations (the reltol-1e-5
-references, a CPU measurement and the runs below), so the fifth mismatch seed and the three
-over-range conversions hit their 60-minute time-outs (now 90 minutes), and c2_shift could not
-find its C2 variants (mended since, see below). "not completed" marks a figure that this run
-did not give. "Extracted" means that the run simulated the drawn integrator core and C2 array
-from C-only extraction, with the bias, the phase generator and the comparator as schematics;
-"schematic" means a bench of schematic cells only. The limits are the specification's.
+`signoff run signoff/alrslope.toml`; 37 minutes on the eight cores, nothing else running),
+except where a cell names another run. Both configurations ended as their last lines say:
+SIGNOFF PASS for the core, SIGNOFF OPEN for the converter, whose only failing rows are those
+of the model, the controller's bench and its flow, all in signoff/pending. "Extracted" means
+that the run simulated the drawn integrator core and C2 array from C-only extraction, with
+the bias, the phase generator and the comparator as schematics; "schematic" means a bench of
+schematic cells only. The limits are the specification's.
 
 | Row | Limit | Netlist | tt | slow | fast |
 |---|---|---|---|---|---|
 | Code at zero difference (`conv_zero`) | 0 to 1 | extracted | 0 | | |
 | Code at C1/4 (`conv_q1`) | 15 to 17 | extracted | 16 | | |
-| Code at 3C1/4, first conversion after PD falls (`conv_q3`) | 47 to 49 at tt, 46 to 50 | extracted | 47 | 47 | 47 |
-| Code at 3C1/4, 5 mismatch seeds at tt (`conv_q3`) | 46 to 50 | extracted | 47 in four seeds; the fifth timed out | | |
-| Overflow bit at dC = 1.25 C1 (`conv_over`) | 1 | extracted | not completed | not completed | not completed |
-| Code shift, VR at 0.25 V and 0.35 V (`vr_shift`) | at most 1 LSB | extracted | not measured: the mended bench timed out at 60 minutes on shared cores | | |
-| Code shift, C2 at 32 and 48 units (`c2_shift`) | at most 1 LSB | extracted | not measured: the mended bench timed out at 60 minutes on shared cores | | |
-| VDDA current, START to DONE (`conv_q3`) | at most 120 uA at tt | extracted | 64.8 uA | 47.8 uA | 89.5 uA |
+| Code at 3C1/4, first conversion after PD falls (`conv_q3`) | 47 to 49 at tt, 46 to 50 | extracted | 48 | 48 | 48 |
+| Code at 3C1/4, 5 mismatch seeds at tt (`conv_q3`) | 46 to 50 | extracted | 48 in all five | | |
+| Overflow bit at dC = 1.25 C1 (`conv_over`) | 1 | extracted | 1 (code 63) | 1 (code 63) | 1 (code 63) |
+| Code shift, VR at 0.25 V and 0.35 V (`vr_shift`) | at most 1 LSB | extracted | 0 and 0 (codes 48, 48, 48) | | |
+| Code shift, C2 at 32 and 48 units (`c2_shift`) | at most 1 LSB | extracted | 0 and 0 (codes 48, 48, 48) | | |
+| VDDA current, START to DONE (`conv_q3`) | at most 120 uA at tt | extracted | 64.4 uA | 47.5 uA | 88.9 uA |
 | OTA open-loop DC gain, worse of OUT = 0.6 V and 1.16 V (`ota_ac`, core configuration) | at least 76 dB | extracted | 109.5 dB | 110.9 dB | 106.4 dB |
 | OTA phase margin, worse of phi1 and phi2 (`ota_loop`) | at least 60 deg | schematic | 82.6 deg | 82.4 deg | 80.7 deg |
 | Bias start-up, worse of supply ramp and PD release (`bias_start`) | at most 8 us | schematic | 0.54 us | 0.65 us | 0.46 us |
-| Comparator offset sigma, 30 seeds (`cmp_offset`) | at most 2 mV at slow | schematic | | 0.54 mV (run of 6cb8aaa; comparator unchanged since) | |
-| OUT against VCM, PD raised during accumulation (`pd_leak`) | at most 5 mV | extracted | 0.00001 mV | 0.00003 mV | 0.0014 mV |
-| VDDA current with PD high (`pd_leak`) | at most 1000 nA (100 nA stretch at fast) | extracted | 0.79 nA | 0.82 nA | 7.1 nA |
+| Comparator offset sigma, 30 seeds (`cmp_offset`) | at most 2 mV at slow | schematic | | 0.54 mV | |
+| OUT against VCM, PD raised during accumulation (`pd_leak`) | at most 5 mV | extracted | 0.00001 mV | 0.00002 mV | 0.0014 mV |
+| VDDA current with PD high (`pd_leak`) | at most 1000 nA (100 nA stretch at fast) | extracted | 1.03 nA | 0.87 nA | 7.6 nA |
 | Unknown controller outputs after reset (`reset_test`, Icarus) | 0 | logic | 0 | | |
 
 The project's own rows in the same run:
@@ -86,34 +85,28 @@ The project's own rows in the same run:
 | S_fb and S_x on-resistance at VCM (`sw_ron`) | at most 1 kOhm | schematic | 415 Ohm | 765 Ohm | 341 Ohm |
 | Drive switch on-resistance from VR at 0.35 V (`sw_ron`) | at most 1.5 kOhm | schematic | 536 Ohm | 699 Ohm | 470 Ohm |
 | Charge through the open S_x per phi1, Y at VCM - 0.56 V (`sw_leak`) | at most 0.058 fC | schematic | 0.00089 fC | 0.00077 fC | 0.0026 fC |
-| Non-overlap gap between S_fb and S_x (`phases`) | at least 3 ns | schematic | 13.9 ns | 20.4 ns | 10.9 ns |
-| Switch closed to plate moving (`phases`) | at least 3 ns | schematic | 10.9 ns | 16.4 ns | 8.1 ns |
-| Strobe ahead of S_fb closing (`phases`) | at least 5 ns | schematic | 17.2 ns | 24.9 ns | 14.1 ns |
-| S_x opening after the comparator's decision (`phases`) | at least 0 ns | schematic | 2.63 ns | 3.29 ns | 2.59 ns |
+| Non-overlap gap between S_fb and S_x (`phases`) | at least 3 ns | schematic | 13.9 ns | 20.4 ns | 11.1 ns |
+| Switch closed to plate moving (`phases`) | at least 3 ns | schematic | 9.95 ns | 16.1 ns | 7.92 ns |
+| Strobe ahead of S_fb closing (`phases`) | at least 5 ns | schematic | 17.3 ns | 24.7 ns | 14.1 ns |
+| S_x opening after the comparator's decision (`phases`) | at least 0 ns | schematic | 2.21 ns | 2.40 ns | 2.27 ns |
 | Plate selects moving with the wrong switch closed (`phases`) | 0 | schematic | 0 | 0 | 0 |
-| Comparator decision time for 1 mV (`cmp_speed`) | at most 3 ns | schematic | 0.89 ns | 1.49 ns | 0.64 ns |
+| Comparator decision time for 1 mV (`cmp_speed`) | at most 3 ns | schematic | 1.17 ns | 2.10 ns | 0.80 ns |
 | Preamp gain from OUT (`cmp_speed`) | at least 8 | schematic | 14.6 | 16.6 | 12.2 |
+| Fall of the comparator's dynamic store over 500 ns after a high decision (`cmp_speed`) | at most 100 mV | schematic | 0.06 mV | 0.04 mV | 3.5 mV |
 | Overflow bit at 3C1/4 (`conv_q3`) | 0 | extracted | 0 | 0 | 0 |
-| OUT above VCM when PD rises (`pd_leak`) | at least 100 mV | extracted | 154 mV | 158 mV | 151 mV |
+| OUT above VCM when PD rises (`pd_leak`) | at least 100 mV | extracted | 156 mV | 159 mV | 152 mV |
 | Extracted coupling from a switching net to sum or Y (`coupling`) | at most 0.05 fF | extracted | 0.00000 fF | | |
 | Mode outputs with gates after their flip-flops (`ctrl_structure`) | 0 | logic | 0 | | |
 
 Planted faults: leaving out the via from the summing node to the OTA's input in the layout
 script (tests/faults/core_no_inn_via.patch) fails LVS of alr_integrator, caught in the core
 configuration's run. Removing the bias's PD clamps (tests/faults/bias_no_pd_clamp.patch) fails
-pd_bias_off, caught in the converter configuration's run (faults: 1 of 1 passed).
+pd_bias_off, caught in the converter configuration's run (faults: 1 of 1 passed in each).
 
-The codes at 3C1/4 in that run equal those of conv_q3 at reltol 1e-5 (`make conv-ref`,
-extracted core): 47 at tt, slow and fast, one below 64·dC/C1 = 48, because the core then
-held 1.99 fF from OUT and 1.46 fF from Y to the summing node. With the shields now drawn
-around S_fb and S_x (0.20 fF and 0.09 fF), the comparator strobed only in extraction and
-20 fF on its SR latch, plain ngspice runs of conv_q3's deck read 48 at tt, slow and fast,
-both at reltol 1e-5 and at the benches' reltol 1e-4 (doc/design_notes.rst, "A conversion's
-CPU time"); the sign-off has not run this state to its end. Near full scale at fast with VR
-at 0.35 V, before the shields (`make conv-top`, extracted, run apart on shared cores), the code
-is 61 for 64·dC/C1 = 62.52,
-1.52 below. At the crossings of the
-specification's ranges every block bench holds its rows (doc/crossings.rst).
+All codes at 3C1/4 read 64·dC/C1 = 48. Near full scale at fast with VR at 0.35 V, before the
+shields (`make conv-top`, extracted, run apart on shared cores), the code was 61 for
+64·dC/C1 = 62.52, 1.52 below. At the crossings of the specification's ranges every block
+bench holds its rows (doc/crossings.rst).
 
 Not built yet, and listed in signoff/pending: the real-number model (model agreement, INL,
 missing codes), the controller's bench around the model, the controller's OpenROAD flow, the
