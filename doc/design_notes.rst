@@ -144,6 +144,27 @@ A conversion's CPU time
    two solutions in one step (a store written by strong devices and held by a keeper too
    weak to regenerate within a step of a few ns), and a smaller phase generator.
 
+   With the stores made dynamic ("Latches settled in the wrong state", last paragraph),
+   the decks went back to the default tolerances. Runs of the current circuit, extracted
+   core, Gear and KLU at the default reltol:
+
+   - 5 ns bound, ``signoff sim conv_q3`` at tt, slow and fast with 5 seeds each, eight
+     runs sharing the cores: code 48 in the eight that ended (tt, its five seeds, slow,
+     fast), 1080 to 1200 s of wall time each; the ten seeds at slow and fast were stopped
+     to go on.
+   - 50 ns bound, CI run of d32ba60: all 19 conversions right (README, Results); conv_q3's
+     eight runs took 711 to 929 s of wall time each with eight runs sharing the cores.
+   - 50 ns bound, plain run at tt, alone: code 48, 196,877 iterations, 340 CPU-seconds.
+   - 50 ns bound and device bypass, plain run at tt with one other run beside it: code 48,
+     199,846 iterations, 236 CPU-seconds (3.9 CPU-minutes).
+
+   Device bypass reuses a device's last evaluation while its terminal voltages stay
+   within the tolerances, which the phase generator's gates do for most of each cycle;
+   it cut the CPU time per iteration by 30% and left the code unchanged. The conversion
+   decks run with it, and the decks that measure small charges (out_step, sw_charge)
+   and the reltol 1e-5 reference turn it off. In the plain run at tt, 26,208 of 37,400
+   time points were accepted (11,192 rejected), 5.3 iterations each.
+
 The shift benches lost their C2 variants to the drawn cells
    When the C2 arrays became drawn cells, they left the configuration's library, and
    shift.py took its leaf schematics from the library only, so c2_shift's 32- and 48-unit
