@@ -76,24 +76,24 @@ signoff/pending. The bold figure of each row is its worst.
    * - Non-overlap gap, ns (phases.gap_ns)
      - at least 3
      - 17.7
-     - **11.0**
-     - 11.3
-     - 12.3
+     - **11.1**
+     - 11.2
+     - 12.2
      - 19.5
    * - Switch closed to plate moving, ns (phases.plate_lead_ns)
      - at least 3
-     - 16.2
-     - **7.5**
-     - 9.0
-     - 10.1
-     - 13.5
+     - 15.7
+     - **6.62**
+     - 7.90
+     - 9.90
+     - 13.1
    * - Strobe ahead of S_fb closing, ns (phases.strobe_lead_ns)
      - at least 5
-     - 22.4
-     - **13.5**
-     - 14.4
-     - 15.8
-     - 23.6
+     - 22.3
+     - **13.7**
+     - 14.2
+     - 15.6
+     - 23.5
    * - Plate selects moving with the wrong switch closed (phases.glitch)
      - 0
      - 0
@@ -103,18 +103,18 @@ signoff/pending. The bold figure of each row is its worst.
      - 0
    * - S_x opening after the decision, ns (phases.sx_margin_ns)
      - at least 0
-     - 3.36
-     - **2.01**
-     - 2.35
-     - 2.33
-     - 3.57
+     - 2.72
+     - 1.80
+     - 1.91
+     - **1.65**
+     - 3.20
    * - Comparator decision for 1 mV, ns (cmp_speed.resolve_ns)
      - at most 3
-     - **1.47**
-     - 0.57
-     - 1.00
-     - 1.41
-     - 0.66
+     - **1.94**
+     - 0.73
+     - 1.25
+     - 1.87
+     - 0.86
    * - Preamp gain from OUT (cmp_speed.gain_preamp)
      - at least 8
      - 14.6
@@ -122,8 +122,18 @@ signoff/pending. The bold figure of each row is its worst.
      - **11.8**
      - 12.8
      - 15.8
+   * - Comparator store's fall over 500 ns, mV (cmp_speed.store_droop_mv)
+     - at most 100
+     - 0.16
+     - 0.08
+     - **1.57**
+     - 0.06
+     - 1.54
 
-The closest approach is S_fb and S_x's on-resistance at ss_hot, 883 Ohm against 1 kOhm:
+The phase generator's and the comparator's rows above come from a second run of the two
+benches at the five crossings, at commit 5e6aacc, after their latches were made dynamic
+(``signoff sim benches/crossings.toml phases`` and ``cmp_speed``, the crossings'
+configuration). The closest approach is S_fb and S_x's on-resistance at ss_hot, 883 Ohm against 1 kOhm:
 hot slow devices at 1.62 V have the least overdrive at VCM. The conversions themselves were
 not run at the crossings; each takes several CPU-minutes, and the blocks whose figures set
 the code (OTA gain and settling, switch charge and leak, comparator speed and the phases'

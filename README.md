@@ -27,10 +27,10 @@ VCM and neither the OTA's offset nor the parasitics move charge into C2.
  [drive: E1a, E1b]    |                         |
  [hold: sum, OUT to VCM with PD]                |
          VCM --[+]    |                         |
-               [-] ---+--[ OTA ]----------------|------+-- OUT --> preamp (auto-zero in phi1) --> StrongARM + SR --> CMP
+               [-] ---+--[ OTA ]----------------|------+-- OUT --> preamp (auto-zero in phi1) --> StrongARM + store --> CMP
                       +-----[S_fb: phi1]--------|------+                                              ^ strobe
  ================================================
- CLK, PD --> phase generator (non-overlap, mode latches, plate gating, drivers) ---------------------+
+ CLK, PD --> phase generator (non-overlap, mode stores, plate gating, drivers) ----------------------+
  CLK, PD, START, CMP --> controller (SystemVerilog) --> HOLD RST ACC EXA EXB, CODE[5:0], OVF, DONE
 ```
 
@@ -39,6 +39,10 @@ drivers and C1) and the three C2 arrays are drawn by layout/alr_core.py and simu
 extracted (C only); the bias, the phase generator and the comparator are simulated as
 schematics with estimated wire loads, and the wires between the core, C2 and the comparator
 keep estimates at the level above (cells/alr_analog.spice).
+
+The phase generator's mode latches and the comparator's decision store are dynamic: they
+have no keeper and are rewritten every clock cycle, so CLK must run whenever PD is low. Stop
+the clock only with PD high, where every store is driven.
 
 ![alr_integrator, drawn](doc/layout/alr_integrator.png)
 
@@ -50,15 +54,15 @@ and the OTA with its common-centroid input pair, interdigitated mirrors and Mill
 
 ## Results
 
-The figures below come from the sign-off runs of CI on a clean clone of commit d32ba60
+The figures below come from the sign-off runs of CI on a clean clone of commit 5e6aacc
 (`bash .ci/run`, which runs `signoff run signoff/alrslope_core.toml` and then
-`signoff run signoff/alrslope.toml`; 37 minutes on the eight cores, nothing else running),
-except where a cell names another run. Both configurations ended as their last lines say:
-SIGNOFF PASS for the core, SIGNOFF OPEN for the converter, whose only failing rows are those
-of the model, the controller's bench and its flow, all in signoff/pending. "Extracted" means
-that the run simulated the drawn integrator core and C2 array from C-only extraction, with
-the bias, the phase generator and the comparator as schematics; "schematic" means a bench of
-schematic cells only. The limits are the specification's.
+`signoff run signoff/alrslope.toml`; 29.2 minutes on the eight cores), except where a cell
+names another run. Both configurations ended as their last lines say: SIGNOFF PASS for the
+core, SIGNOFF OPEN for the converter, whose only failing rows are those of the model, the
+controller's bench and its flow, all in signoff/pending. "Extracted" means that the run
+simulated the drawn integrator core and C2 array from C-only extraction, with the bias, the
+phase generator and the comparator as schematics; "schematic" means a bench of schematic
+cells only. The limits are the specification's.
 
 | Row | Limit | Netlist | tt | slow | fast |
 |---|---|---|---|---|---|
@@ -74,8 +78,8 @@ schematic cells only. The limits are the specification's.
 | OTA phase margin, worse of phi1 and phi2 (`ota_loop`) | at least 60 deg | schematic | 82.6 deg | 82.4 deg | 80.7 deg |
 | Bias start-up, worse of supply ramp and PD release (`bias_start`) | at most 8 us | schematic | 0.54 us | 0.65 us | 0.46 us |
 | Comparator offset sigma, 30 seeds (`cmp_offset`) | at most 2 mV at slow | schematic | | 0.54 mV | |
-| OUT against VCM, PD raised during accumulation (`pd_leak`) | at most 5 mV | extracted | 0.00001 mV | 0.00002 mV | 0.0014 mV |
-| VDDA current with PD high (`pd_leak`) | at most 1000 nA (100 nA stretch at fast) | extracted | 1.03 nA | 0.87 nA | 7.6 nA |
+| OUT against VCM, PD raised during accumulation (`pd_leak`) | at most 5 mV | extracted | 0.00065 mV | 0.00048 mV | 0.0020 mV |
+| VDDA current with PD high (`pd_leak`) | at most 1000 nA (100 nA stretch at fast) | extracted | 1.15 nA | 1.20 nA | 7.7 nA |
 | Unknown controller outputs after reset (`reset_test`, Icarus) | 0 | logic | 0 | | |
 
 The project's own rows in the same run:
@@ -160,14 +164,15 @@ benches/runs.toml, and their results are in doc/design_review.rst.
 
 ## Run time
 
-One conversion at 3C1/4 on the extracted core, at reltol 1e-4 with Gear, KLU and tran's
-default 5 ns bound as the conversion benches run it, takes 530,000 to 564,000 Newton
-iterations and 23 to 25 CPU-minutes at tt, slow and fast with three runs side by side (plain
-ngspice runs of conv_q3's deck on the circuit of commit a19d8b3, extracted core), far
-over its budget of 4 CPU-minutes; the codes are 48 at each corner, as at reltol 1e-5. At the default reltol it takes about 230,000 (12.5 to
-14.3 CPU-minutes with the cores shared), but conversions in the sign-off's own runs then
-read wrong codes at slow and in one mismatch seed, from latches that settle in the wrong
-state in single large steps (doc/design_notes.rst, "A conversion's CPU time"). CI at
-reltol 1e-4 ran past its 120 minutes on the commit before these changes and has not been
-measured since. Both items stay in signoff/pending. The conversion benches may run for 90
-minutes each.
+One conversion at 3C1/4 at tt on the extracted core, as the conversion benches run it
+(Gear, KLU, the default tolerances, a 50 ns step bound and device bypass), takes 199,846
+Newton iterations and 236 CPU-seconds, 3.9 CPU-minutes (a plain ngspice run of conv_q3's
+deck on the circuit of commit d32ba60 with bypass added, with one other run on the
+machine). Without bypass the same run took 340 CPU-seconds. In the sign-off the
+conversions share the cores, and each took 3.8 to 10.9 minutes of wall time in the CI run of
+commit 5e6aacc.
+
+The whole CI run (`bash .ci/run` on a clean clone of commit 5e6aacc, both configurations,
+nothing else running but the reltol 1e-5 references and the crossing benches at nice 19)
+took 1751 s, 29.2 minutes, on the eight cores. The conversion benches may run for 90
+minutes each, so a loaded machine does not time them out.
