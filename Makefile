@@ -6,13 +6,25 @@ CONFIG := signoff/alrslope.toml
 SIM := signoff sim $(CONFIG)
 RUNS := build/runs
 
-.PHONY: all build cells-check layout layout-png demo test unit script-test signoff pending clean
+.PHONY: all build cells-check layout layout-png demo test unit script-test signoff pending clean model model-sim
 
 all: build
 
 -include mk/ctrl.mk
 
-build: ctrl cells-check layout
+build: ctrl model cells-check layout
+
+# compile the real-number model and its driver (run_model.sh also recompiles when stale)
+MODEL_SOURCES := model/alr_model_run.sv model/alr_model.sv rtl/alr_ctrl.sv
+model: build/model/alr_model_run.vvp
+build/model/alr_model_run.vvp: $(MODEL_SOURCES)
+	@mkdir -p build/model
+	iverilog -g2012 -Wall -Wno-timescale -o $@ $(MODEL_SOURCES)
+
+# the specification's inputs through the model with ideal parameters
+model-sim: model
+	model/run_model.sh tests/cases/model/ideal.params tests/cases/model/specified.inputs build/model/specified.out
+	@cat build/model/specified.out
 
 # draw the integrator core and the C2 arrays
 PYTHON_EXE ?= python3
@@ -37,12 +49,13 @@ cells-check:
 demo: build
 	@$(SIM) conv_q3 --corner tt --samples 0 -j 1
 
-unit: build script-test ctrl-test ctrl-structure reset-test ctrl-selftest
+unit: build script-test ctrl-test ctrl-bench ctrl-structure reset-test ctrl-selftest
 
 # tests of the project's own measurement scripts
 script-test:
 	$(PYTHON) tests/test_shift.py
 	$(PYTHON) tests/test_coupling.py
+	$(PYTHON) tests/test_model.py
 
 signoff: build
 	signoff run signoff/alrslope_core.toml

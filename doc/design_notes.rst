@@ -466,3 +466,19 @@ Icarus and casts
    ``$isunknown`` of a concatenation returned 1 on known values in Icarus, so the
    testbench uses an XOR reduction compared with ``1'bx``. An enum assigned from a
    ternary needed an explicit cast, so that line is written as if and else.
+
+Real-number model
+-----------------
+
+Icarus rejected the parameter reader
+   Icarus 13 has no associative arrays and compares a string in a ``case`` statement as a
+   zero-width vector, so every name fell through to the default. The reader looks each name
+   up in a fixed list and switches on its index.
+
+A variable named ``before`` broke the testbench's compile
+   ``before`` is a keyword of SystemVerilog's constraints, and Icarus reported only a syntax
+   error in a variable list. The variable was removed.
+
+Linear interpolation of the OTA gain hid the gain error
+   With one gain far above the other, interpolating A itself keeps A high over most of the
+   swing. The model interpolates 1/A, which is what sets the summing node's error OUT/A.

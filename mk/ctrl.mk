@@ -4,7 +4,7 @@ CTRL_BUILD   := build/ctrl
 CTRL_SOURCES := rtl/alr_ctrl_cosim.v rtl/alr_ctrl.sv
 CTRL_LIBRARY := $(CTRL_BUILD)/alr_ctrl_cosim.so
 
-.PHONY: ctrl ctrl-test ctrl-structure reset-test ctrl-selftest ctrl-check ctrl-clean
+.PHONY: ctrl ctrl-test ctrl-bench ctrl-structure reset-test ctrl-selftest ctrl-check ctrl-clean
 
 ctrl: $(CTRL_LIBRARY)
 
@@ -21,6 +21,13 @@ $(CTRL_LIBRARY): $(CTRL_SOURCES)
 ctrl-test:
 	tests/ctrl/run_bench.sh
 
+# the bench exits 0 with failures counted, so the count is checked here
+ctrl-bench:
+	@mkdir -p build/ctrl_bench
+	tests/ctrl/ctrl_bench.sh > build/ctrl_bench/make.log; status=$$?; \
+	  grep -v '^ctrl_bench: ramp' build/ctrl_bench/make.log; \
+	  [ $$status -eq 0 ] && grep -q '^failures = 0$$' build/ctrl_bench/make.log
+
 ctrl-structure:
 	tests/ctrl/check_structure.sh
 
@@ -30,7 +37,7 @@ reset-test:
 ctrl-selftest:
 	tests/ctrl/selftest.sh
 
-ctrl-check: ctrl ctrl-test ctrl-structure reset-test ctrl-selftest
+ctrl-check: ctrl ctrl-test ctrl-bench ctrl-structure reset-test ctrl-selftest
 
 ctrl-clean:
 	rm -rf $(CTRL_BUILD)

@@ -108,9 +108,14 @@ shields (`make conv-top`, extracted, run apart on shared cores), the code was 61
 64·dC/C1 = 62.52, 1.52 below. At the crossings of the specification's ranges every block
 bench holds its rows (doc/crossings.rst).
 
-Not built yet, and listed in signoff/pending: the real-number model (model agreement, INL,
-missing codes), the controller's bench around the model, the controller's OpenROAD flow, the
-datasheet, and the logic and model faults.
+The real-number model (doc/model.rst) runs the controller RTL with the analog side as a charge
+balance. Its controller testbench (`ctrl_bench`, row ctrl_bench) gave failures = 0 in
+`signoff sim signoff/alrslope.toml ctrl_bench`, a run outside the CI run above, and gave 5
+failures on a copy with tests/faults/ctrl_extract_count.patch applied.
+
+Not built yet, and listed in signoff/pending: the model's parameter runs from the blocks and its
+rows (model agreement, INL, missing codes), the controller's OpenROAD flow, the datasheet, and
+the model fault.
 
 ## Set-up and use
 
@@ -144,6 +149,7 @@ benches/runs.toml, and their results are in doc/design_review.rst.
 | `make conv-ref` | conv_q3 at reltol 1e-5 at tt, slow and fast, the reference for the sign-off's tolerances (about an hour a corner) |
 | `make conv-top` | one conversion near full scale at fast with VR at 0.35 V |
 | `make layout-png` | the pictures of the drawn cells in doc/layout/ |
+| `make model-sim` | the specification's inputs through the real-number model with ideal parameters |
 
 ## Layout of the repository
 
@@ -151,11 +157,12 @@ benches/runs.toml, and their results are in doc/design_review.rst.
 |---|---|
 | cells/ | one subcircuit a file: leaf cells, the integrator, comparator and analog-top parents, and the C2 generator with its three outputs |
 | rtl/ | the controller and its d_cosim wrapper |
+| model/ | the real-number model, its conversion driver and run_model.sh |
 | benches/ | ngspice decks, one for each figure, and their shared includes |
-| tests/ | the controller's testbench, structure check and reset test, the measurement scripts' tests, their cases, and the planted faults (tests/faults/) |
+| tests/ | the controller's testbenches (alone and around the model), structure check and reset test, the measurement scripts' tests, their cases, and the planted faults (tests/faults/) |
 | layout/ | alr_core.py, which draws the integrator core and the C2 arrays into build/layout |
 | signoff/ | the two configurations (alrslope_core.toml for the drawn cells, alrslope.toml for the converter), their locked limits and the pending list |
-| doc/ | design review, design notes, the crossings, pictures of the layout |
+| doc/ | design review, design notes, the crossings, the model's guide, pictures of the layout |
 | mk/ | the controller's build and test rules |
 
 ## Run time
