@@ -6,7 +6,7 @@ CONFIG := signoff/alrslope.toml
 SIM := signoff sim $(CONFIG)
 RUNS := build/runs
 
-.PHONY: all build cells-check layout layout-png demo test unit script-test signoff pending clean
+.PHONY: all build cells-check layout layout-png demo test unit script-test flow signoff pending clean
 
 all: build
 
@@ -43,6 +43,11 @@ unit: build script-test ctrl-test ctrl-structure reset-test ctrl-selftest
 script-test:
 	$(PYTHON) tests/test_shift.py
 	$(PYTHON) tests/test_coupling.py
+	$(PYTHON) tests/test_flow.py
+
+# the controller through ORFS, into build/flow
+flow:
+	flow/run_flow.sh
 
 signoff: build
 	signoff run signoff/alrslope_core.toml

@@ -466,3 +466,15 @@ Icarus and casts
    ``$isunknown`` of a concatenation returned 1 on known values in Icarus, so the
    testbench uses an XOR reduction compared with ``1'bx``. An enum assigned from a
    ternary needed an explicit cast, so that line is written as if and else.
+
+Slack at each corner from ORFS
+   OpenROAD's ``report_worst_slack`` takes no ``-corner`` option (STA-0562), and with
+   CORNERS = slow fast it gives only the worse of the two. The final report's hook
+   (flow/corner_slack.tcl) therefore writes ``sta::worst_slack -corner`` for each corner
+   into its own report, which flow/flow_figures.py reads.
+
+A failed ORFS step left for done
+   After the final report's hook failed, a second ``make finish`` in the same folder
+   returned 0 without running the report again, because the step's log was already
+   there. flow/run_flow.sh empties build/flow before each run to avoid reading a stale or
+   missing report.

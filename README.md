@@ -109,14 +109,42 @@ shields (`make conv-top`, extracted, run apart on shared cores), the code was 61
 bench holds its rows (doc/crossings.rst).
 
 Not built yet, and listed in signoff/pending: the real-number model (model agreement, INL,
-missing codes), the controller's bench around the model, the controller's OpenROAD flow, the
-datasheet, and the logic and model faults.
+missing codes), the controller's bench around the model, the datasheet, and the logic and
+model faults.
+
+## Controller implementation
+
+The controller is placed and routed by OpenROAD's stock flow (ORFS) on sky130_fd_sc_hd, with
+flow/config.mk, the constraints in flow/alr_ctrl.sdc and `flow/run_flow.sh`, which is the
+sign-off's `flow` bench and also runs as `make flow`. The flow repairs and times two Liberty
+corners in one run: slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C). CLK has a
+1000 ns period, every port has a 200 ns budget (0 ns for hold) from the registers' mean
+clock arrival, and cell and net delays are derated by 5% early and late. Hold is repaired
+after the clock tree with a 0.1 ns margin, against port budgets taken again from the built
+tree. Everything the flow writes stays in build/flow/.
+
+The figures below come from `signoff sim signoff/alrslope.toml flow` on the commit that
+added flow/ (NUM_CORES=2), and are read from the final routed database with OpenRCX
+parasitics. The run gives the same figures each time.
+
+| Figure | Value |
+|---|---|
+| Synthesised cells (Yosys, before buffering) | 144, about 1,500 um2 |
+| Final cells without taps and fill | 170: 34 flip-flops, 107 logic cells, 21 repair buffers, 8 clock-tree cells |
+| Cell area, utilisation | 1,918 um2, 31% of an 80 um by 80 um core in a 100 um by 100 um die |
+| Routing violations after detailed routing | 0 |
+| Worst setup slack, slow and fast | 298.29 ns (slow 298.29 ns, fast 299.27 ns) |
+| Worst hold slack, slow and fast | 0.153 ns (slow 0.621 ns, fast 0.153 ns) |
+
+The worst setup path is the recovery check from PD to the CMP sampling register, which
+works on CLK's falling edge. Before the post-tree repair 12 endpoints missed hold by up to
+0.177 ns, and two hold buffers cleared them.
 
 ## Set-up and use
 
 The project needs ngspice 45, Verilator, Icarus Verilog, Yosys (with read_slang), Magic,
 Netgen, KLayout with its Python module (`$PYTHON_EXE`, or python3), the SKY130 kit under
-PDK_ROOT, GNU make, and `signoff`, the project's sign-off command, which must be on PATH. Only a
+PDK_ROOT, OpenROAD with its flow scripts (ORFS) under FLOW_HOME, GNU make, and `signoff`, the project's sign-off command, which must be on PATH. Only a
 `signoff run` whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that every
 failing item is on the pending list (signoff/pending), which CI prints.
 
@@ -144,6 +172,7 @@ benches/runs.toml, and their results are in doc/design_review.rst.
 | `make conv-ref` | conv_q3 at reltol 1e-5 at tt, slow and fast, the reference for the sign-off's tolerances (about an hour a corner) |
 | `make conv-top` | one conversion near full scale at fast with VR at 0.35 V |
 | `make layout-png` | the pictures of the drawn cells in doc/layout/ |
+| `make flow` | the controller through ORFS into build/flow (also the sign-off's `flow` bench) |
 
 ## Layout of the repository
 
@@ -151,6 +180,7 @@ benches/runs.toml, and their results are in doc/design_review.rst.
 |---|---|
 | cells/ | one subcircuit a file: leaf cells, the integrator, comparator and analog-top parents, and the C2 generator with its three outputs |
 | rtl/ | the controller and its d_cosim wrapper |
+| flow/ | the controller's ORFS configuration, constraints, flow hooks, flow script and report reader |
 | benches/ | ngspice decks, one for each figure, and their shared includes |
 | tests/ | the controller's testbench, structure check and reset test, the measurement scripts' tests, their cases, and the planted faults (tests/faults/) |
 | layout/ | alr_core.py, which draws the integrator core and the C2 arrays into build/layout |
@@ -171,3 +201,7 @@ state in single large steps (doc/design_notes.rst, "A conversion's CPU time"). C
 reltol 1e-4 ran past its 120 minutes on the commit before these changes and has not been
 measured since. Both items stay in signoff/pending. The conversion benches may run for 90
 minutes each.
+
+The controller's flow takes about 2 minutes of wall time with NUM_CORES=2 (117 s for the
+whole `signoff sim signoff/alrslope.toml flow`) and 172 s with NUM_CORES=1, measured on the
+shared eight-core machine with other work running.
