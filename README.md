@@ -118,14 +118,41 @@ balance. Its controller testbench (`ctrl_bench`, row ctrl_bench) gave failures =
 failures on a copy with tests/faults/ctrl_extract_count.patch applied.
 
 Not built yet, and listed in signoff/pending: the model's parameter runs from the blocks and its
-rows (model agreement, INL, missing codes), the controller's OpenROAD flow, the datasheet, and
-the model fault.
+rows (model agreement, INL, missing codes), the datasheet, and the model fault.
+
+## Controller implementation
+
+The controller is placed and routed by OpenROAD's stock flow (ORFS) on sky130_fd_sc_hd, with
+flow/config.mk, the constraints in flow/alr_ctrl.sdc and `flow/run_flow.sh`, which is the
+sign-off's `flow` bench and also runs as `make flow`. The flow repairs and times two Liberty
+corners in one run: slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C). CLK has a
+1000 ns period, every port has a 200 ns budget (0 ns for hold) from the registers' mean
+clock arrival, and cell and net delays are derated by 5% early and late. Hold is repaired
+after the clock tree with a 0.1 ns margin, against port budgets taken again from the built
+tree. Everything the flow writes stays in build/flow/.
+
+The figures below come from `signoff sim signoff/alrslope.toml flow` on the commit that
+added flow/ (NUM_CORES=2), and are read from the final routed database with OpenRCX
+parasitics. The run gives the same figures each time.
+
+| Figure | Value |
+|---|---|
+| Synthesised cells (Yosys, before buffering) | 144, about 1,500 um2 |
+| Final cells without taps and fill | 170: 34 flip-flops, 107 logic cells, 21 repair buffers, 8 clock-tree cells |
+| Cell area, utilisation | 1,918 um2, 31% of an 80 um by 80 um core in a 100 um by 100 um die |
+| Routing violations after detailed routing | 0 |
+| Worst setup slack, slow and fast | 298.29 ns (slow 298.29 ns, fast 299.27 ns) |
+| Worst hold slack, slow and fast | 0.153 ns (slow 0.621 ns, fast 0.153 ns) |
+
+The worst setup path is the recovery check from PD to the CMP sampling register, which
+works on CLK's falling edge. Before the post-tree repair 12 endpoints missed hold by up to
+0.177 ns, and two hold buffers cleared them.
 
 ## Set-up and use
 
 The project needs ngspice 45, Verilator, Icarus Verilog, Yosys (with read_slang), Magic,
 Netgen, KLayout with its Python module (`$PYTHON_EXE`, or python3), the SKY130 kit under
-PDK_ROOT, GNU make, and `signoff`, the project's sign-off command, which must be on PATH. Only a
+PDK_ROOT, OpenROAD with its flow scripts (ORFS) under FLOW_HOME, GNU make, and `signoff`, the project's sign-off command, which must be on PATH. Only a
 `signoff run` whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that every
 failing item is on the pending list (signoff/pending), which CI prints.
 
@@ -154,6 +181,7 @@ benches/runs.toml, and their results are in doc/design_review.rst.
 | `make conv-top` | one conversion near full scale at fast with VR at 0.35 V |
 | `make layout-png` | the pictures of the drawn cells in doc/layout/ |
 | `make model-sim` | the specification's inputs through the real-number model with ideal parameters |
+| `make flow` | the controller through ORFS into build/flow (also the sign-off's `flow` bench) |
 
 ## Layout of the repository
 
@@ -162,6 +190,7 @@ benches/runs.toml, and their results are in doc/design_review.rst.
 | cells/ | one subcircuit a file: leaf cells, the integrator, comparator and analog-top parents, and the C2 generator with its three outputs |
 | rtl/ | the controller and its d_cosim wrapper |
 | model/ | the real-number model, its conversion driver and run_model.sh |
+| flow/ | the controller's ORFS configuration, constraints, flow hooks, flow script and report reader |
 | benches/ | ngspice decks, one for each figure, and their shared includes |
 | tests/ | the controller's testbenches (alone and around the model), structure check and reset test, the measurement scripts' tests, their cases, and the planted faults (tests/faults/) |
 | layout/ | alr_core.py, which draws the integrator core and the C2 arrays into build/layout |
@@ -183,3 +212,7 @@ The whole CI run (`bash .ci/run` on a clean clone of commit 5e6aacc, both config
 nothing else running but the reltol 1e-5 references and the crossing benches at nice 19)
 took 1751 s, 29.2 minutes, on the eight cores. The conversion benches may run for 90
 minutes each, so a loaded machine does not time them out.
+
+The controller's flow takes about 2 minutes of wall time with NUM_CORES=2 (117 s for the
+whole `signoff sim signoff/alrslope.toml flow`) and 172 s with NUM_CORES=1, measured on the
+shared eight-core machine with other work running.
