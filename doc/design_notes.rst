@@ -157,6 +157,8 @@ A conversion's CPU time
    - 50 ns bound, plain run at tt, alone: code 48, 196,877 iterations, 340 CPU-seconds.
    - 50 ns bound and device bypass, plain run at tt with one other run beside it: code 48,
      199,846 iterations, 236 CPU-seconds (3.9 CPU-minutes).
+   - The references, conv_q3 at reltol 1e-5 with the 5 ns bound and no bypass
+     (``make conv-ref`` on commit 5e6aacc): code 48 at tt, slow and fast.
 
    Device bypass reuses a device's last evaluation while its terminal voltages stay
    within the tolerances, which the phase generator's gates do for most of each cycle;

@@ -107,7 +107,9 @@ script (tests/faults/core_no_inn_via.patch) fails LVS of alr_integrator, caught 
 configuration's run. Removing the bias's PD clamps (tests/faults/bias_no_pd_clamp.patch) fails
 pd_bias_off, caught in the converter configuration's run (faults: 1 of 1 passed in each).
 
-All codes at 3C1/4 read 64·dC/C1 = 48. Near full scale at fast with VR at 0.35 V, before the
+All codes at 3C1/4 read 64·dC/C1 = 48, as do the references of conv_q3 at reltol 1e-5
+without bypass at tt, slow and fast (`make conv-ref` on commit 5e6aacc, extracted core, run
+beside the CI run at nice 19). Near full scale at fast with VR at 0.35 V, before the
 shields (`make conv-top`, extracted, run apart on shared cores), the code was 61 for
 64·dC/C1 = 62.52, 1.52 below. At the crossings of the specification's ranges every block
 bench holds its rows (doc/crossings.rst).
