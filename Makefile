@@ -78,7 +78,7 @@ clean:
 # runs outside the sign-off
 CORNERS := tt,slow,fast
 RUNS := signoff sim benches/runs.toml
-.PHONY: sw-charge sw-ron ctrl-delay out-step phases cmp-hold ctrl-cosim crossings conv-ref conv-top
+.PHONY: sw-charge sw-ron ctrl-delay out-step phases cmp-hold ctrl-cosim crossings conv-ref conv-top plots
 sw-charge: build
 	$(RUNS) sw_charge --corner $(CORNERS) -j 3
 
@@ -115,3 +115,9 @@ conv-ref: build
 # one conversion near full scale with VR at 0.35 V, where S_x's leak is largest
 conv-top: build
 	$(RUNS) conv_top --corner fast
+
+# the datasheet's plot of one conversion, from a run of conv_wave at tt
+WAVE_RUN := build/signoff/runs.sim.conv_wave/spec/conv_wave/tt
+plots: build
+	$(RUNS) conv_wave --corner tt
+	$(PYTHON) doc/plot_conversion.py $(WAVE_RUN)/build/plots/conv_wave.txt doc/plots/conversion.png

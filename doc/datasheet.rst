@@ -80,8 +80,9 @@ done         until next START  CODE and OVF held, DONE high
 The comparator is strobed at the end of every extraction phi2, and the controller samples
 it on CLK's falling edge. A conversion at code 48 takes 128.5 us from START to DONE, and an
 over-range conversion 143.5 us (conv_q3 and conv_over in the same CI run). START edges
-during a conversion are ignored, and START held high gives one conversion. Raising PD aborts a conversion at once: the integrator is
-held at VCM, DONE, CODE and OVF go low, and the next conversion after wake-up is whole.
+during a conversion are ignored, and START held high gives one conversion. Raising PD
+aborts a conversion at once: the integrator is held at VCM, DONE, CODE and OVF go low, and
+the next conversion after wake-up is whole.
 
 Results
 -------
@@ -161,5 +162,14 @@ Plots
 .. image:: layout/alr_integrator.png
    :alt: the drawn integrator core
 
-The drawn integrator core (``make layout-png``). The transfer curve and INL from the model
-and one conversion's integrator output from the transistors are not plotted yet.
+The drawn integrator core (``make layout-png``).
+
+.. image:: plots/conversion.png
+   :alt: OUT and Y during a conversion at 3C1/4
+
+One conversion at 3C1/4 at tt on the extracted core (``make plots``, which runs the
+conv_wave bench and doc/plot_conversion.py; code 48 in the run on commit 47e57f9's
+circuit). OUT rises by about 5.4 mV a cycle for 64 accumulations, to 342 mV above VCM,
+falls by C1·VR/C2 (7.5 mV) a cycle in extraction, and DONE rises one cycle after it crosses
+VCM. Y sits the same amount below VCM during phi1. The spike at 2 us is the wake-up after PD
+falls. The transfer curve and INL from the model are not plotted yet.

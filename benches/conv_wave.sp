@@ -1,0 +1,22 @@
+conversion at three quarters of C1 with its waveforms written out
+.param vr_volts=0.3 tdelay=0.5n t_pd=2u t_start=8u t_up=1
+.include benches/include/converter.inc
+
+* dC = 3 C1/4 as three C1 units
+xdc1 cs cx sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
+xdc2 cs cx sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
+xdc3 cs cx sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
+
+.control
+set num_threads=1
+save v(start) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(ovf) i(vdda)
++ v(xdut.out) v(xdut.y) v(cs) v(vcm)
+tran 5n 140u 0 50n
+.include benches/include/readout.inc
+
+* write the integrator's nodes for doc/plot_conversion.py
+shell mkdir -p build/plots
+set wr_singlescale
+wrdata build/plots/conv_wave.txt v(xdut.out) v(xdut.y) v(vcm) v(done)
+.endc
+.end
