@@ -170,7 +170,7 @@ The drawn integrator core (``make layout-png``).
 One conversion at 3C1/4 at tt on the extracted core (``make plots``, which runs the
 conv_wave bench and doc/plot_conversion.py; code 48 in the run on commit 47e57f9's
 circuit). OUT rises by 5.35 mV a cycle for 64 accumulations, to 343 mV above VCM, and
-falls by C1·VR/C2, 7.17 mV, a cycle in extraction. Both steps sit 4.5% below their values
-for a 10 pF C2, because the drawn C2 is larger, and C2 drops out of the code. DONE rises
+falls by C1·VR/C2, 7.17 mV, a cycle in extraction. Both steps sit about 4.5% below their values
+for 10 pF and 0.3 V, and a factor common to both (C2 or VR) drops out of the code. DONE rises
 one cycle after OUT crosses VCM. Y sits the same amount below VCM during phi1. The spike at 2 us is the wake-up after PD
 falls. The transfer curve and INL from the model are not plotted yet.
