@@ -43,6 +43,7 @@ unit: build script-test ctrl-test ctrl-structure reset-test ctrl-selftest
 script-test:
 	$(PYTHON) tests/test_shift.py
 	$(PYTHON) tests/test_coupling.py
+	$(PYTHON) tests/test_model_bench.py
 
 signoff: build
 	signoff run signoff/alrslope_core.toml

@@ -459,6 +459,25 @@ Shields around S_fb and S_x
    sheet covers the first two, so they have no such shield. No conversion has been run
    on the changed core, so its effect on the code is not measured.
 
+Model bench
+-----------
+
+Ramp on the code edges
+   The first 64-step ramp of the model bench sat at x = k + 0.5, the middle of a code for a
+   truncating converter. This converter rounds (the half step at the start of extraction),
+   so those inputs fell on the code edges. With the injected charge moving every edge about
+   0.18 LSB down (edge 1 at 0.32 LSB at tt), the ramp never gave code 0 and read one missing
+   code. The ramp now sits at x = k, in the middle of each code.
+
+Controller library not built
+   ngspice exits 0 when d_cosim cannot load build/ctrl/alr_ctrl_cosim.so, and the
+   conversion then runs with the controller idle. The model bench failed only because
+   DONE never rose and no code was printed. Run ``make build`` before the bench.
+
+Charge run too short
+   Accumulation starts near 22.5 us, after the wake-up, so benches/model_charge.sp at first
+   stopped before cycle 23 and its last reading failed. It now runs to 47 us.
+
 Controller
 ----------
 

@@ -108,9 +108,12 @@ shields (`make conv-top`, extracted, run apart on shared cores), the code was 61
 64·dC/C1 = 62.52, 1.52 below. At the crossings of the specification's ranges every block
 bench holds its rows (doc/crossings.rst).
 
-Not built yet, and listed in signoff/pending: the real-number model (model agreement, INL,
-missing codes), the controller's bench around the model, the controller's OpenROAD flow, the
-datasheet, and the logic and model faults.
+The model bench (doc/model_bench.rst) gives the real-number model its parameters from block
+runs at each corner. In its own runs the model read the transistors' code 48 at 3C1/4 at tt,
+slow and fast, with no missing code and an INL of at most 0.0013 LSB (model figures).
+
+Not built yet, and listed in signoff/pending: the controller's bench around the model, the
+controller's OpenROAD flow, the datasheet, and the logic and model faults.
 
 ## Set-up and use
 
@@ -155,7 +158,7 @@ benches/runs.toml, and their results are in doc/design_review.rst.
 | tests/ | the controller's testbench, structure check and reset test, the measurement scripts' tests, their cases, and the planted faults (tests/faults/) |
 | layout/ | alr_core.py, which draws the integrator core and the C2 arrays into build/layout |
 | signoff/ | the two configurations (alrslope_core.toml for the drawn cells, alrslope.toml for the converter), their locked limits and the pending list |
-| doc/ | design review, design notes, the crossings, pictures of the layout |
+| doc/ | design review, design notes, the crossings, the model bench, pictures of the layout |
 | mk/ | the controller's build and test rules |
 
 ## Run time
