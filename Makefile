@@ -57,6 +57,7 @@ script-test:
 	$(PYTHON) tests/test_coupling.py
 	$(PYTHON) tests/test_model.py
 	$(PYTHON) tests/test_flow.py
+	$(PYTHON) tests/test_model_bench.py
 
 # the controller through ORFS, into build/flow
 flow:

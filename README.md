@@ -119,8 +119,13 @@ balance. Its controller testbench (`ctrl_bench`, row ctrl_bench) gave failures =
 `signoff sim signoff/alrslope.toml ctrl_bench`, a run outside the CI run above, and gave 5
 failures on a copy with tests/faults/ctrl_extract_count.patch applied.
 
-Not built yet, and listed in signoff/pending: the model's parameter runs from the blocks and its
-rows (model agreement, INL, missing codes), the datasheet, and the model fault.
+The model bench (doc/model_bench.rst) gives the real-number model its parameters from block
+runs at each corner. In its own runs (`signoff sim signoff/alrslope.toml model` on the
+circuit of commit 7bd3754) the model read the transistors' code 48 at 3C1/4 at tt, slow and
+fast, with no missing code and an INL of at most 0.0013 LSB (model figures).
+
+Not built yet, and listed in signoff/pending: the datasheet's model plots and linearity
+figures, and the planted circuit fault that moves a model figure.
 
 ## Controller implementation
 
@@ -197,7 +202,7 @@ benches/runs.toml, and their results are in doc/design_review.rst.
 | tests/ | the controller's testbenches (alone and around the model), structure check and reset test, the measurement scripts' tests, their cases, and the planted faults (tests/faults/) |
 | layout/ | alr_core.py, which draws the integrator core and the C2 arrays into build/layout |
 | signoff/ | the two configurations (alrslope_core.toml for the drawn cells, alrslope.toml for the converter), their locked limits and the pending list |
-| doc/ | design review, design notes, the crossings, the model's guide, pictures of the layout |
+| doc/ | design review, design notes, the crossings, the model's guide, the model bench, the datasheet, pictures of the layout and a conversion |
 | mk/ | the controller's build and test rules |
 
 ## Run time
