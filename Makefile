@@ -117,8 +117,11 @@ conv-ref: build
 conv-top: build
 	$(RUNS) conv_top --corner fast
 
-# the datasheet's plot of one conversion, from a run of conv_wave at tt
+# the datasheet's plots: one conversion from a run of conv_wave at tt, and the model at slow
 WAVE_RUN := build/signoff/runs.sim.conv_wave/spec/conv_wave/tt
 plots: build
 	$(RUNS) conv_wave --corner tt
 	$(PYTHON) doc/plot_conversion.py $(WAVE_RUN)/build/plots/conv_wave.txt doc/plots/conversion.png
+	$(SIM) model --corner slow
+	$(PYTHON) doc/plot_model.py build/signoff/alrslope.sim.model/spec/model/slow/command.log \
+	  "Model at slow (ss, 1.62 V, -20 C)" doc/plots/model_slow.png

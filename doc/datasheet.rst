@@ -87,7 +87,7 @@ the next conversion after wake-up is whole.
 Results
 -------
 
-All figures come from the sign-off's run in CI on a clean clone of commit 5e6aacc, on the
+All figures come from the sign-off's run in CI on a clean clone of commit a84593a, on the
 extracted integrator core and C2 array with the other blocks as schematics, unless a row
 names another run. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -20 C, res and cap
 high) and fast (ff, 1.98 V, 85 C, res and cap low). Each input is set in units of that
@@ -106,12 +106,21 @@ Code shift, VR at 0.25 V and 0.35 V             at most 1 LSB    0, 0
 Code shift, C2 20% low and high                 at most 1 LSB    0, 0
 VDDA current, START to DONE                     at most 120 uA   64.4 uA  47.5 uA  88.9 uA
 Comparator offset sigma, 30 seeds (schematic)   at most 2 mV              0.54 mV
+Model against transistors at 3C1/4 (model)      at most 1 LSB    0        0        0
+INL over a 64-step ramp (model)                 at most 0.75 LSB 0.0012   0.0010   0.0013
+Missing codes (model)                           0                0        0        0
 =============================================== ================ ======== ======== ========
 
 The codes at 3C1/4 equal those of reference runs at reltol 1e-5 (``make conv-ref``, commit
-5e6aacc). Linearity over the whole range (INL and missing codes) comes from the real-number
-model, whose parameter runs from the blocks are not built yet, so no linearity figure is
-given here.
+5e6aacc). Linearity over the whole range comes from the real-number model (doc/model.rst),
+whose parameters the ``model`` bench takes from block runs at each corner: C1 and C2 from
+the kit's units, the OTA's gain at two output levels, the switches' charge per cycle, the
+leak from Y and the comparator's offset and delay. The code edges are found by bisection to
+about 0.001 LSB, so INL figures of that size are at the bisection's resolution. The edges
+sit 0.14 to 0.44 LSB below their ideal positions k - 0.5 (0.18 to 0.33 at tt, 0.14 to 0.26
+at slow, 0.23 to 0.44 at fast), an offset of the whole transfer
+curve set mostly by the switches' injected charge (0.17 to 0.23 fC a cycle), which the INL
+figure does not count.
 
 Power-down
 ----------
@@ -128,7 +137,8 @@ Bias start-up after PD falls or the    at most 8 us      0.54 us   0.65 us   0.4
 supply ramps (schematic)
 ====================================== ================= ========= ========= =========
 
-The stretch target of 100 nA at fast (1.98 V, 85 C) is met with 7.7 nA.
+The stretch target of 100 nA at fast (1.98 V, 85 C) is met with 7.7 nA. Power-down figures
+are from the same CI run.
 
 Gain error
 ----------
@@ -173,4 +183,11 @@ circuit). OUT rises by 5.35 mV a cycle for 64 accumulations, to 343 mV above VCM
 falls by C1·VR/C2, 7.17 mV, a cycle in extraction. Both steps sit about 4.5% below their values
 for 10 pF and 0.3 V, and a factor common to both (C2 or VR) drops out of the code. DONE rises
 one cycle after OUT crosses VCM. Y sits the same amount below VCM during phi1. The spike at 2 us is the wake-up after PD
-falls. The transfer curve and INL from the model are not plotted yet.
+falls.
+
+.. image:: plots/model_slow.png
+   :alt: the model's transfer curve and INL at slow
+
+The model's transfer curve and INL at slow, from the code edges of the ``model`` bench in
+the CI run of commit a84593a (``make plots`` runs the bench and doc/plot_model.py). The
+INL's sawtooth is the bisection's step.
