@@ -221,7 +221,8 @@ commit a84593a.
 
 The whole CI run (`bash .ci/run` on a clean clone of commit a84593a, both configurations
 with the model bench, the controller's bench and its flow) took 2152 s, 35.9 minutes, on the
-eight cores with nothing else running, over the 30-minute target. Without the model bench
+eight cores with nothing else running, over the 30-minute target. The next CI run, on
+commit bf7aa50 (documents and plots changed only), took 2247 s, 37.5 minutes. Without the model bench
 and the flow, on commit 5e6aacc, it took 1751 s, 29.2 minutes. The model bench adds a
 transistor conversion at each corner and ran 9.5 to 9.7 minutes a corner. The conversion
 benches may run for 90 minutes each, so a loaded machine does not time them out.
