@@ -72,8 +72,8 @@ xib_c sb winb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 
 * decision store, forced low by pd
 * sa writes m high through a PMOS pair, sb and pd pull it low. m is dynamic: it has no keeper,
-* and holds its 30 fF from one decision to the controller's read a cycle later; its NMOS leak
-* it down by well under 0.1 V in that time at ff, 85 C. A store that only leaks has one solution
+* and holds its 30 fF from a decision until the controller reads it at the next falling clock
+* edge; its NMOS leak it down by a few mV in that time at ff, 85 C (cmp_store_droop). A store that only leaks has one solution
 * in every time step: a cross-coupled NOR latch here, with 20 fF stores, swapped its state in a
 * single 1.9 ns step of a conversion at the default tolerances (doc/design_notes.rst).
 xsan_n san sa vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
