@@ -86,3 +86,32 @@ The three corners ran one after another on two cores in 16.7 minutes of wall tim
 minutes). Each corner took 5 to 8 minutes, set by the transistor conversion that runs beside
 the block decks. The edges lie 0.14 to 0.44 LSB below their ideal k - 0.5, the top ones
 furthest, and INL stays near 0.001 LSB.
+
+Planted circuit fault
+---------------------
+
+``tests/faults/sx_dummy_width.patch`` types S_x's summing-node dummy as 4.14 um for the
+trimmed 3.14 um, in cells/alr_integrator.spice and layout/alr_core.py alike, so the drawn
+core still matches its schematic. The sign-off's fault ``sx_dummy_width`` rebuilds the
+layout and runs the missing_codes row at slow, which must fail. A ``signoff sim
+signoff/alrslope.toml model --corner slow`` in a patched copy of the project (extracted
+core; this run, not CI) read:
+
+============================ =============== ===============
+Figure at slow               as built        with the fault
+============================ =============== ===============
+q_inj (fC)                   +0.172          +1.507
+transistor code at 3C1/4     48              50
+model code at 3C1/4          48              50
+agreement_lsb                0               0
+missing_codes                0               2 (codes 0 and 21)
+inl_lsb                      0.0010          0.0009
+============================ =============== ===============
+
+The as-built column is the CI run of commit f0e1313. The model follows the transistors
+(both read 50), and the extra 1.3 fC a cycle lifts every edge by about one LSB, so code 0
+is never reached; the gain error that comes with it (edges 0.983 LSB apart) skips code 21.
+
+A slip tried first, driving S_fb's dummy from one gate ahead of sfb (the design failure in
+doc/design_notes.rst, section Switch charge), read q_inj = +0.186 fC at slow in the same
+kind of run, under 0.02 fC from the built circuit, and moved no code. It was not kept.
