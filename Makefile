@@ -103,7 +103,7 @@ phases: build
 
 # block benches at the crossings of the specification's ranges
 CROSSINGS := ss_hot,ff_cold,ff_hot_low,ss_rc_low,ff_rc_high
-CROSSING_BENCHES := bias_start ota_ac ota_loop sw_ron sw_leak phases cmp_speed
+CROSSING_BENCHES := bias_start ota_ac ota_loop ota_slew sw_ron sw_leak phases cmp_speed
 crossings: build
 	@for bench in $(CROSSING_BENCHES); do \
 	  signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) -j 5 || exit 1; \

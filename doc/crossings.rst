@@ -52,6 +52,13 @@ signoff/pending. The bold figure of each row is its worst.
      - 77.7
      - **74.7**
      - 88.3
+   * - Summing-node error at the end of phi2 after a full-swing step, uV (ota_slew.residual_uv; added later, see below)
+     - at most 12
+     - **3.51**
+     - 1.42
+     - 2.96
+     - 1.36
+     - 2.05
    * - S_fb and S_x Ron, Ohm (sw_ron.ron_sum_ohm)
      - at most 1000
      - **883**
@@ -138,3 +145,9 @@ hot slow devices at 1.62 V have the least overdrive at VCM. The conversions them
 not run at the crossings; each takes several CPU-minutes, and the blocks whose figures set
 the code (OTA gain and settling, switch charge and leak, comparator speed and the phases'
 order) hold here with the margins above.
+
+The summing-node error row comes from ``signoff sim benches/crossings.toml ota_slew`` at the
+five crossings, with the bench added on top of commit 0d34833. The same runs read the OTA's
+slew over 20% to 80% of the 0.56 V step at 2.63, 3.17, 3.95, 3.26 and 2.53 V/us, under the
+plan's 5 V/us as at the sign-off's corners (signoff/pending), and OUT settled to 1 mV in 156
+to 290 ns of the 485 ns phase.

@@ -365,9 +365,19 @@ Phase margin 63 to 68 degrees at fast
    pole, and a 1.35 pF Miller capacitor keeps the slow UGF above 5 MHz.
 
 Slew at slow below the target
-   The OTA slews at about 4 V/us at slow against the 5 V/us target, because the beta
-   multiplier's current runs 26% low there. Settling to 0.1% still takes under 380 ns of
-   the 500 ns phase, so the target stays open (not a row of the specification).
+   An earlier estimate put the OTA's slew near 4 V/us at slow. ``ota_slew`` (schematic,
+   ``signoff sim signoff/alrslope.toml ota_slew --corner tt,slow,fast`` on commit 0d34833
+   with the bench added) steps OUT by the full 0.56 V swing, the largest step of a
+   conversion, and reads 2.82, 1.91 and 4.21 V/us at tt, slow and fast from 20% to 80% of
+   the step, below the plan's 5 V/us at every corner. The rise is the second stage's PMOS
+   source charging C2 in series with the summing node; the beta multiplier's current runs
+   26% low at slow. With the OTA's reference doubled (20 units in alr_bias, in a copy of
+   the project) the same bench read 6.09, 4.16 and 9.05 V/us, still under 5 V/us at slow,
+   so the target takes about 2.5 times the OTA's current, which the 120 uA active-current
+   limit does not leave (the current is an estimate; no conversion was run so). The slew
+   serves settling, and that is met: OUT settles to 1 mV in 230, 317 and 161 ns of the
+   485 ns phase, and the summing node ends phi2 within 0.14, 6.4 and 2.7 uV of its settled
+   level (row ota_settle, at most 12 uV). The target stays open in signoff/pending.
 
 Phase generator
 ---------------
