@@ -143,11 +143,7 @@ module alr_model (
     line_number = 0;
     while ($fgets(line, fd)) begin
       line_number++;
-      for (int i = 0; i < line.len(); i++)
-        if (line[i] == "#") begin
-          line = line.substr(0, i - 1);
-          break;
-        end
+      line = strip_comment(line);
       count = $sscanf(line, "%s %s %s", name, text, extra);
       if (count <= 0) continue;
       if (count != 2 || !is_number(text))
@@ -184,6 +180,13 @@ module alr_model (
     if (cmp_delay < 0.0)
       $fatal(1, "alr_model: %s: cmp_delay must not be negative", path);
   endtask
+
+  // A line of a parameter or input file without its '#' comment
+  function automatic string strip_comment(input string line);
+    for (int i = 0; i < line.len(); i++)
+      if (line[i] == "#") return line.substr(0, i - 1);
+    return line;
+  endfunction
 
   // Decimal number with an optional exponent
   function automatic bit is_number(input string text);

@@ -35,11 +35,7 @@ module alr_model_run;
     conversions = 0;
     while ($fgets(line, inputs)) begin
       line_number++;
-      for (int i = 0; i < line.len(); i++)
-        if (line[i] == "#") begin
-          line = line.substr(0, i - 1);
-          break;
-        end
+      line = dut.strip_comment(line);
       count = $sscanf(line, "%s %s %s", dc_text, vr_text, extra);
       if (count <= 0) continue;
       if (count != 2 || !dut.is_number(dc_text) || !dut.is_number(vr_text))
