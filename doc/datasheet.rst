@@ -87,7 +87,7 @@ the next conversion after wake-up is whole.
 Results
 -------
 
-All figures come from the sign-off's run in CI on a clean clone of commit a84593a, on the
+All figures come from the sign-off's run in CI on a clean clone of commit 91ace75, on the
 extracted integrator core and C2 array with the other blocks as schematics, unless a row
 names another run. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -20 C, res and cap
 high) and fast (ff, 1.98 V, 85 C, res and cap low). Each input is set in units of that
@@ -109,6 +109,8 @@ Comparator offset sigma, 30 seeds (schematic)   at most 2 mV              0.54 m
 Model against transistors at 3C1/4 (model)      at most 1 LSB    0        0        0
 INL over a 64-step ramp (model)                 at most 0.75 LSB 0.0012   0.0010   0.0013
 Missing codes (model)                           0                0        0        0
+Summing-node error at the end of phi2 after a   at most 12 uV    0.14 uV  6.4 uV   2.7 uV
+full 0.56 V step of OUT (schematic, own limit)
 =============================================== ================ ======== ======== ========
 
 The codes at 3C1/4 equal those of reference runs at reltol 1e-5 (``make conv-ref``, commit
@@ -121,6 +123,11 @@ sit 0.14 to 0.44 LSB below their ideal positions k - 0.5 (0.18 to 0.33 at tt, 0.
 at slow, 0.23 to 0.44 at fast), an offset of the whole transfer
 curve set mostly by the switches' injected charge (0.17 to 0.23 fC a cycle), which the INL
 figure does not count.
+
+Every phi2 moves OUT from VCM to VCM plus C2's voltage, up to 0.56 V near full scale. The OTA
+slews that step at 2.82, 1.91 and 4.21 V/us and settles to 1 mV in 230, 317 and 161 ns of
+the 485 ns phase at tt, slow and fast (``ota_slew``, schematic, same CI run). The error it
+leaves on the summing node, the charge that C2 would miss, is the row above.
 
 Power-down
 ----------

@@ -54,9 +54,9 @@ and the OTA with its common-centroid input pair, interdigitated mirrors and Mill
 
 ## Results
 
-The figures below come from the sign-off runs of CI on a clean clone of commit a84593a
+The figures below come from the sign-off runs of CI on a clean clone of commit 91ace75
 (`bash .ci/run`, which runs `signoff run signoff/alrslope_core.toml` and then
-`signoff run signoff/alrslope.toml`; 35.9 minutes on the eight cores), except where a cell
+`signoff run signoff/alrslope.toml`; 18.1 minutes on the eight cores), except where a cell
 names another run. Both configurations ended with SIGNOFF PASS: every row of the
 specification and every own row met, and the four planted faults caught. "Extracted" means that the run
 simulated the drawn integrator core and C2 array from C-only extraction, with the bias, the
@@ -104,16 +104,20 @@ The project's own rows in the same run:
 | Fall of the comparator's dynamic store over 500 ns after a high decision (`cmp_speed`) | at most 100 mV | schematic | 0.06 mV | 0.04 mV | 3.5 mV |
 | Overflow bit at 3C1/4 (`conv_q3`) | 0 | extracted | 0 | 0 | 0 |
 | OUT above VCM when PD rises (`pd_leak`) | at least 100 mV | extracted | 156 mV | 159 mV | 152 mV |
+| Summing-node error at the end of phi2 after a full-swing step of OUT (`ota_slew`) | at most 12 uV | schematic | 0.14 uV | 6.4 uV | 2.7 uV |
 | Extracted coupling from a switching net to sum or Y (`coupling`) | at most 0.05 fF | extracted | 0.00000 fF | | |
 | Mode outputs with gates after their flip-flops (`ctrl_structure`) | 0 | logic | 0 | | |
 
 Planted faults: leaving out the via from the summing node to the OTA's input in the layout
 script (tests/faults/core_no_inn_via.patch) fails LVS of alr_integrator, caught in the core
 configuration's run. Removing the bias's PD clamps (tests/faults/bias_no_pd_clamp.patch) fails
-pd_bias_off, and comparing the extraction count with one step too many
-(tests/faults/ctrl_extract_count.patch) fails ctrl_bench, both caught in the converter
-configuration's run (faults: 2 of 2 passed). The circuit fault that moves a figure of the
-model is not built yet (signoff/pending).
+pd_bias_off (12,477 nA at fast), comparing the extraction count with one step too many
+(tests/faults/ctrl_extract_count.patch) fails ctrl_bench (5 failures), and typing S_x's
+summing-node dummy as 4.14 um for 3.14 um in the schematic and the layout script alike
+(tests/faults/sx_dummy_width.patch) raises the switch charge that the model takes from
+model_charge, so the model misses 2 codes at slow and fails missing_codes; these three are
+caught in the converter configuration's run (faults: 3 of 3 passed). The model bench's
+guide (doc/model_bench.rst) has the figures with and without the last fault.
 
 All codes at 3C1/4 read 64·dC/C1 = 48, as do the references of conv_q3 at reltol 1e-5
 without bypass at tt, slow and fast (`make conv-ref` on commit 5e6aacc, extracted core, run
@@ -127,8 +131,12 @@ balance, and the model bench (doc/model_bench.rst) gives it its parameters from 
 at each corner in the same CI run. The model's transfer curve, INL and the plot of one
 conversion are in the datasheet (doc/datasheet.rst).
 
-Not built yet, and listed in signoff/pending: the planted circuit fault that moves a model
-figure, and a CI run within the 30-minute target.
+Open in signoff/pending, and not a row of the specification: the plan's OTA slew of 5 V/us.
+`ota_slew` steps OUT by the full 0.56 V and reads 2.82, 1.91 and 4.21 V/us at tt, slow and
+fast (schematic, same CI run); doubling the OTA's current reached 4.16 V/us at slow, and 2.5
+times its current does not fit the active-current limit. The settling that the slew serves
+is met, with OUT within 1 mV 317 ns after S_x closes at slow and the row above
+(doc/design_notes.rst, section Bias and OTA).
 
 ## Controller implementation
 
@@ -216,16 +224,21 @@ One conversion at 3C1/4 at tt on the extracted core, as the conversion benches r
 Newton iterations and 236 CPU-seconds, 3.9 CPU-minutes (a plain ngspice run of conv_q3's
 deck on the circuit of commit d32ba60 with bypass added, with one other run on the
 machine). Without bypass the same run took 340 CPU-seconds. In the sign-off the
-conversions share the cores, and each took 3.9 to 13.7 minutes of wall time in the CI run of
-commit a84593a.
+conversions share the cores, and each took 1.7 to 5.9 minutes of wall time in the CI run of
+commit 91ace75 (the three of vr_shift and of c2_shift run side by side within one bench).
 
-The whole CI run (`bash .ci/run` on a clean clone of commit a84593a, both configurations
-with the model bench, the controller's bench and its flow) took 2152 s, 35.9 minutes, on the
-eight cores with nothing else running, over the 30-minute target. The next CI run, on
-commit bf7aa50 (documents and plots changed only), took 2247 s, 37.5 minutes. Without the model bench
-and the flow, on commit 5e6aacc, it took 1751 s, 29.2 minutes. The model bench adds a
-transistor conversion at each corner and ran 9.5 to 9.7 minutes a corner. The conversion
-benches may run for 90 minutes each, so a loaded machine does not time them out.
+The whole CI run (`bash .ci/run` on a clean clone of commit 91ace75 with nothing else
+running: the build, the project's tests, both configurations with the model bench, the
+controller's bench and flow, and the four planted faults) took 1083 s, 18.1 minutes, on the
+eight cores, within the 30-minute target. Of that, the converter configuration's benches
+ran for about 14.5 minutes and its three faults for 177 s, most of it the model bench at
+slow that the switch-charge fault reruns. The CI run of commit f0e1313, without that fault
+and the ota_slew bench, took 1133 s on the same machine. Earlier CI runs took 35.9 and 37.5
+minutes (commits a84593a and bf7aa50, whose sign-off differs from f0e1313's in comments and
+documents only), with conversions of 3.9 to 13.7 minutes each: the same work ran about twice
+as slowly on the machine of that day, so the wall time depends on the host as well as on the
+project. The conversion benches may run for 90 minutes each, so a loaded machine does not
+time them out.
 
 The controller's flow takes about 2 minutes of wall time with NUM_CORES=2 (117 s for the
 whole `signoff sim signoff/alrslope.toml flow`) and 172 s with NUM_CORES=1, measured on the
