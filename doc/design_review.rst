@@ -56,8 +56,11 @@ name a make target; a run that has not been made yet says so.
      - serious
      - C1 is four units and the first extraction fires two of them, uncounted, so
        CODE = round(x).
-     - ``conv_zero``, ``conv_q1``, ``conv_q3``; the model bench (not built yet)
-     - codes 0, 16 and 48 at tt; model bench not built (listed in signoff/pending)
+     - ``conv_zero``, ``conv_q1``, ``conv_q3``; the ``model`` bench, which counts missing
+       codes on a mid-code ramp and takes INL from the 63 code edges found by bisection,
+       with its own tests (tests/test_model_bench.py)
+     - codes 0, 16 and 48 at tt (extracted core); no missing code and INL 0.0010 LSB at slow
+       (model, CI run of commit 91ace75)
    * - R5
      - A 60 degree OTA target leaves out S_fb's Ron and part of the load, so the loop
        would read 42 to 53 degrees.
@@ -74,7 +77,8 @@ name a make target; a run that has not been made yet says so.
        to both stays under 0.05 fF.
      - ``first_conversion`` on the extracted core, a listing of coupling to the summing
        node and Y
-     - not run: the core is not drawn yet (listed in signoff/pending)
+     - code 48 on the extracted core at tt, slow and fast; the ``coupling`` bench reads
+       0.00000 fF, under 0.05 fF (C-only extraction, CI run of commit 91ace75)
    * - R7
      - dC made by scaling one MIM device does not follow C1 over the capacitor corners
        (x = 48.13 at slow and 47.87 at fast).
@@ -90,15 +94,18 @@ name a make target; a run that has not been made yet says so.
        by cells/gen_c2.py, and ``c2_shift`` swaps the version.
      - ``c2_shift``; ``make cells-check`` compares the committed netlists with the
        generator
-     - shifts 0 and 0 at tt on the schematic; the layouts are not drawn yet
+     - shifts 0 and 0 at tt with the three extracted arrays, which pass DRC and LVS in
+       signoff/alrslope_core.toml (CI run of commit 91ace75)
    * - R9
      - No binding row checks that the bias is off in power-down, and no bench applies an
        over-range input.
      - moderate
      - Rows pd_bias_off (at every corner) and overflow (conv_over at every corner).
-     - ``pd_leak`` and ``conv_over`` at every corner; a planted fault that removes the
-       bias PD clamp (not written yet, listed in signoff/pending)
-     - 0.32 to 2.05 nA with PD high; OVF 1 at every corner; the planted fault is not written yet
+     - ``pd_leak`` and ``conv_over`` at every corner; the planted fault bias_no_pd_clamp
+       (tests/faults/bias_no_pd_clamp.patch), which removes the bias PD clamps
+     - 1.15, 1.20 and 7.7 nA with PD high at tt, slow and fast; OVF 1 at every corner; the
+       fault reads up to 12,477 nA and fails pd_bias_off (extracted core, CI run of commit
+       91ace75)
    * - R10
      - An uncancelled pfet_01v8_lvt comparator pair needs about 170 um2 per device for
        1.2 mV sigma, adding about 1 pF to OUT.
