@@ -232,7 +232,9 @@ running: the build, the project's tests, both configurations with the model benc
 controller's bench and flow, and the four planted faults) took 1083 s, 18.1 minutes, on the
 eight cores, within the 30-minute target. Of that, the converter configuration's benches
 ran for about 14.5 minutes and its three faults for 177 s, most of it the model bench at
-slow that the switch-charge fault reruns. The CI run of commit f0e1313, without that fault
+slow that the switch-charge fault reruns. The next CI run, on commit 31793ae (documents
+changed only, with the model's file reader made one function), took 1088 s with the same
+verdicts. The CI run of commit f0e1313, without that fault
 and the ota_slew bench, took 1133 s on the same machine. Earlier CI runs took 35.9 and 37.5
 minutes (commits a84593a and bf7aa50, whose sign-off differs from f0e1313's in comments and
 documents only), with conversions of 3.9 to 13.7 minutes each: the same work ran about twice
