@@ -1,4 +1,4 @@
-* StrongARM latch with SR output
+* StrongARM latch with a dynamic decision store
 .subckt alr_latch vdda vssa inp inn strobe cmp pd
 
 * latch clock, falling edge delayed
@@ -44,7 +44,7 @@ xr4 dn clk vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 * decision window
 * The set and reset lines can only rise from the strobe's rising edge until wdn has been
 * discharged, 3.3 ns at slow and 1.5 ns at fast. Later moves of xa or xb, as the preamp
-* goes into auto-zero and in returns in phi1, can then never write the SR latch.
+* goes into auto-zero and in returns in phi1, can then never write the decision store.
 xwd_p wdn strobe vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, recharges wdn in phi2
 xwd_n1 wdn strobe wds vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, little load on strobe
 xwd_n2 wds vdda vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, sets the window with xcwd
@@ -73,9 +73,10 @@ xib_c sb winb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 * decision store, forced low by pd
 * sa writes m high through a PMOS pair, sb and pd pull it low. m is dynamic: it has no keeper,
 * and holds its 30 fF from a decision until the controller reads it at the next falling clock
-* edge; its NMOS leak it down by a few mV in that time at ff, 85 C (cmp_store_droop). A store that only leaks has one solution
-* in every time step: a cross-coupled NOR latch here, with 20 fF stores, swapped its state in a
-* single 1.9 ns step of a conversion at the default tolerances (doc/design_notes.rst).
+* edge; its NMOS leak it down by a few mV in that time at ff, 85 C (cmp_store_droop). A store
+* that only leaks has one solution in every time step: a cross-coupled NOR latch here, with
+* 20 fF stores, swapped its state in a single 1.9 ns step of a conversion at the default
+* tolerances (doc/design_notes.rst).
 xsan_n san sa vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xsan_p san sa vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2.4x the NMOS, near mid-rail trip
 xm_p1 m1 pd vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ off in power-down; wide, in series with xm_p2

@@ -204,7 +204,11 @@ A dummy on Y made the residue follow the signal
 S_fb's dummy switched before S_fb opened
    sfbb was driven from one gate ahead of sfb, so the dummy turned on while S_fb was
    still closed and took its charge from the OTA's output. Changing its width did not
-   move the residue. sfbb is now driven from sfb.
+   move the residue. sfbb is now driven from sfb. On the later circuit (the wider S_fb and
+   S_x of L = 0.25 um with retrimmed dummies), sfbb driven from fbn again read q_inj =
+   +0.186 fC at slow against +0.172 fC as built (``signoff sim signoff/alrslope.toml model
+   --corner slow`` in a patched copy of commit f0e1313, extracted core), so the one-gate lead
+   no longer matters much; sfbb stays on sfb.
 
 The two dummies cancel each other's width
    S_fb's dummy takes charge out of the summing node at the end of phi1 and S_x's dummy
