@@ -26,15 +26,16 @@ model-sim: model
 	model/run_model.sh tests/cases/model/ideal.params tests/cases/model/specified.inputs build/model/specified.out
 	@cat build/model/specified.out
 
-# draw the integrator core and the C2 arrays
+# draw every drawn cell, one script a cell over layout/primitives.py
 PYTHON_EXE ?= python3
+LAYOUT_SCRIPTS := layout/alr_integrator.py layout/alr_c2.py
 layout:
 	@mkdir -p build/layout
-	$(PYTHON_EXE) layout/alr_core.py build/layout
+	@for script in $(LAYOUT_SCRIPTS); do $(PYTHON_EXE) $$script build/layout || exit 1; done
 
 # the committed pictures of the drawn cells
 layout-png:
-	$(PYTHON_EXE) layout/alr_core.py build/layout --png doc/layout
+	@for script in $(LAYOUT_SCRIPTS); do $(PYTHON_EXE) $$script build/layout --png doc/layout || exit 1; done
 
 # check the generated C2 netlists against their generator
 cells-check:

@@ -91,7 +91,7 @@ Planted circuit fault
 ---------------------
 
 ``tests/faults/sx_dummy_width.patch`` types S_x's summing-node dummy as 4.14 um for the
-trimmed 3.14 um, in cells/alr_integrator.spice and layout/alr_core.py alike, so the drawn
+trimmed 3.14 um, in cells/alr_integrator.spice and layout/alr_integrator.py alike, so the drawn
 core still matches its schematic. The sign-off's fault ``sx_dummy_width`` rebuilds the
 layout and runs the missing_codes row at slow, which must fail. A ``signoff sim
 signoff/alrslope.toml model --corner slow`` in a patched copy of the project (extracted
