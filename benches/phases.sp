@@ -127,7 +127,7 @@ cpdob_b pdob_b 0 100f
 .control
 set num_threads=1
 save clk_a pd_a sfb_a sx_a strobe_a cmp_a xcmp_a.xlat.winb dcx_a dcxb_a dcr_a dcrb_a dea_a deab_a deb_a debb_a
-+ sfb_b sx_b dcx_b dcxb_b dcr_b dcrb_b dea_b deab_b deb_b debb_b pd_b
++ sfb_b sx_b strobe_b dcx_b dcxb_b dcr_b dcrb_b dea_b deab_b deb_b debb_b pd_b
 + vdda_a i(vdda_a)
 tran 0.1n 24.5u 0 1n
 meas tran vdd_level find v(vdda_a) at=1u
@@ -196,6 +196,26 @@ foreach copy a b
   end
 end
 
+* Strobes of both copies that start late after CLK's rise
+* CLK rises at 0.25 us plus whole microseconds and crosses mid-supply 1 ns later.
+let late_strobes = 0
+let strobes = 0
+let points = length(time)
+let last = points - 1
+let before = points - 2
+let since_rise = time - 0.25u - floor((time - 0.25u) / 1u) * 1u
+let since_now = since_rise[1,$&last]
+foreach copy a b
+  let up = v(strobe_$copy) gt mid
+  let starts = (up[1,$&last] - up[0,$&before]) gt 0
+  let late = starts * (since_now gt 5n)
+  let count = mean(starts) * length(starts)
+  let count_late = mean(late) * length(late)
+  echo "copy $copy: $&count strobes, $&count_late late"
+  let strobes = strobes + count
+  let late_strobes = late_strobes + count_late
+end
+
 * Accumulation and power-down currents of copy a
 meas tran i_acc avg i(vdda_a) from=10.251u to=12.251u
 meas tran i_pd avg i(vdda_a) from=22.251u to=24.251u
@@ -206,9 +226,6 @@ let pd_na = -i_pd * 1e9
 * A select that leaves a rail (10% or 90% of the supply) counts as a move.
 * A move into the plate phase is allowed only with S_x alone or both
 * switches closed, a move back only with S_fb alone or both closed.
-let points = length(time)
-let last = points - 1
-let before = points - 2
 let glitch_moves = 0
 foreach copy a b
   let fb_on = v(sfb_$copy) gt mid
@@ -256,5 +273,6 @@ print idd_ua
 print pd_na
 print glitch_moves
 print glitch
+print strobes late_strobes
 .endc
 .end

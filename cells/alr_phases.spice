@@ -180,15 +180,19 @@ xho2 shold holdfb vdda vssa alr_phases_inv wn=1 wp=2.4
 xho3 sholdb sholdbi vdda vssa alr_phases_inv wn=1 wp=2.4
 
 * Drive auto-zero and strobe
-* The comparator is strobed only while an extraction mode is latched, because the
-* controller reads no decision in any other cycle. The latches are closed at the clock's
-* rise, so the strobe never starts on a changing mode.
+* The strobe judges the phi2 that CLK's rise ends, so it is gated by the mode of the cycle
+* before: a latch follows the latched modes while CLK is low and holds them from CLK's rise.
+* Gated by the mode latches alone, the strobe of the half step started about 30 ns into
+* phi1, when they pass EXA, and evaluated a preamp in auto-zero.
 xaz1 azr n1b pdi vdda vssa alr_phases_nor2
 xaz2 azbi azr vdda vssa alr_phases_inv
 xaz3 azb azr vdda vssa alr_phases_inv
 xaz4 az azbi vdda vssa alr_phases_inv
 xst0 noext exal exbl vdda vssa alr_phases_nor2
-xst1 str ckb pdi noext vdda vssa alr_phases_nor3
+xsten1 stenb ck pdn vdda vssa alr_phases_nand2
+xsten2 sten stenb vdda vssa alr_phases_inv
+xlst noext stenb sten extl noextl vdda vssa alr_phases_latch
+xst1 str ckb pdi noextl vdda vssa alr_phases_nor3
 xst2 strn str vdda vssa alr_phases_inv
 xst3 strobe strn vdda vssa alr_phases_inv wn=0.84 wp=2
 
