@@ -34,6 +34,9 @@ xcmpdp ibcl ibcl 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=
 xotap vddo 0 vcm outp outp ibiasp ppd ppdb alr_ota
 cloadp outp 0 4p
 
+* the OTA as the bias's load; a configuration that lists alr_ota supplies its own
+.include cells/alr_ota.spice
+
 * Use gear integration, because trapezoidal steps leave an undamped alternating error of
 * a few percent on the sense-source currents once the circuit is quiet.
 .options method=gear
