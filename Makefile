@@ -55,6 +55,7 @@ unit: build script-test ctrl-test ctrl-bench ctrl-structure reset-test ctrl-self
 # tests of the project's own measurement scripts
 script-test:
 	$(PYTHON) tests/test_shift.py
+	$(PYTHON) tests/test_sweep.py
 	$(PYTHON) tests/test_coupling.py
 	$(PYTHON) tests/test_model.py
 	$(PYTHON) tests/test_flow.py
@@ -80,7 +81,7 @@ clean:
 # runs outside the sign-off
 CORNERS := tt,slow,fast
 RUNS := signoff sim benches/runs.toml
-.PHONY: sw-charge sw-ron ctrl-delay out-step phases cmp-hold ctrl-cosim crossings conv-ref conv-top plots
+.PHONY: sw-charge sw-ron ctrl-delay out-step phases cmp-hold ctrl-cosim crossings conv-ref conv-top conv-sweep plots
 sw-charge: build
 	$(RUNS) sw_charge --corner $(CORNERS) -j 3
 
@@ -113,6 +114,12 @@ crossings: build
 # conv_q3 at reltol 1e-5, the reference for the sign-off's tolerances (about an hour a corner)
 conv-ref: build
 	$(RUNS) conv_q3_ref --corner $(CORNERS) -j 3
+
+# conversions over the range at each corner, at the sign-off's settings and bypass-free at
+# reltol 1e-5, side by side (SWEEP_JOBS conversions at once in each corner, hours of CPU)
+SWEEP_JOBS ?= 2
+conv-sweep: build
+	SWEEP_JOBS=$(SWEEP_JOBS) $(RUNS) conv_sweep --corner $(CORNERS) -j 3
 
 # one conversion near full scale with VR at 0.35 V, where S_x's leak is largest
 conv-top: build

@@ -13,7 +13,7 @@ xdc3 cs cx sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
 
 .control
 set num_threads=1
-save v(start) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(ovf) i(vdda)
+save v(start) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(ovf) i(vdda) v(xdut.xcore.strobe)
 * the step is bounded only by tran's default, 5 ns
 tran 5n 140u
 .include benches/include/readout.inc

@@ -11,7 +11,7 @@ xdc4 cs cx sky130_fd_pr__cap_mim_m3_1 w=5.18 l=5.18
 
 .control
 set num_threads=1
-save v(start) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(ovf) i(vdda)
+save v(start) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(ovf) i(vdda) v(xdut.xcore.strobe)
 tran 5n 155u 0 50n
 .include benches/include/readout.inc
 let x_in = 64*(@c.xdc1.c1[capacitance] + @c.xdc2.c1[capacitance] + @c.xdc3.c1[capacitance] + @c.xdc4.c1[capacitance])/(4*@c.xc1ref.c1[capacitance])

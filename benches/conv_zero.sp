@@ -4,7 +4,7 @@ conversion at zero difference
 
 .control
 set num_threads=1
-save v(start) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(ovf) i(vdda)
+save v(start) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(ovf) i(vdda) v(xdut.xcore.strobe)
 tran 5n 92u 0 50n
 .include benches/include/readout.inc
 let x_in = 0

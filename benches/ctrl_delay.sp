@@ -10,16 +10,18 @@ xdc3 cs cx sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
 .control
 set num_threads=1
 * Each run's codes are kept in control variables, because reset starts a new plot.
-save v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
+save v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(xdut.xcore.strobe)
 
 * convert with the mode outputs 0.1 ns, then 5 ns after the clock edge
 tran 5n 150u 0 50n
 .include benches/include/readcode.inc
+.include benches/include/decisions.inc
 set code_fast_ctrl = "$&code"
 alterparam tdelay=5n
 reset
 tran 5n 150u 0 50n
 .include benches/include/readcode.inc
+.include benches/include/decisions.inc
 set code_slow_ctrl = "$&code"
 
 let delay_shift = abs($code_slow_ctrl - $code_fast_ctrl)

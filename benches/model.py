@@ -31,7 +31,7 @@ BLOCKS = {
     "speed": ("benches/cmp_speed.sp", ("resolve_ns",)),
     "charge": ("benches/model_charge.sp", ("vc2_first", "vc2_last", "cycles")),
 }
-CONVERSION = ("benches/conv_q3.sp", ("code", "ovf", "x_in"))
+CONVERSION = ("benches/conv_q3.sp", ("code", "ovf", "x_in", "min_points"))
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
 PARAMETERS = ("c1", "c2", "ota_gain_vcm", "ota_gain_top", "q_inj", "y_leak", "cmp_offset", "cmp_delay")
@@ -278,6 +278,7 @@ def main():
     transistor_result = (int(transistor["code"]), int(transistor["ovf"]))
     print(f"transistor_code = {transistor_result[0]}")
     print(f"transistor_ovf = {transistor_result[1]}")
+    print(f"min_points = {transistor['min_points']:.0f}")
 
     # model at the same input
     model = Model(root, work, params, values["c1"] / FULL_SCALE)

@@ -16,6 +16,7 @@ TEMPLATE = "benches/shift.sp"
 CONFIG = "signoff/alrslope.toml"
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
 CODE = re.compile(r"^code\s*=\s*(\S+)\s*$")
+POINTS = re.compile(r"^min_points\s*=\s*(\S+)\s*$")
 
 
 class BenchError(Exception):
@@ -96,6 +97,21 @@ def parse_code(log):
     return int(value)
 
 
+def parse_points(log):
+    """Return the fewest time points in a decision window that the readout printed, or raise."""
+    found = [POINTS.match(line.strip()) for line in log.splitlines()]
+    found = [match.group(1) for match in found if match]
+    if len(found) != 1:
+        raise BenchError(f"expected one 'min_points = N' line, found {len(found)}")
+    try:
+        value = float(found[0])
+    except ValueError as error:
+        raise BenchError(f"unreadable min_points {found[0]!r}") from error
+    if value < 0 or value != round(value):
+        raise BenchError(f"min_points {value} is not a count")
+    return int(value)
+
+
 def shifts(nominal, low, high):
     """Absolute code shifts of C2 20% low and 20% high against nominal."""
     return abs(low - nominal), abs(high - nominal)
@@ -134,7 +150,7 @@ def main(argv):
         runs[name] = (subprocess.Popen(["ngspice", "-b", str(deck)], cwd=work, stdout=log, stderr=subprocess.STDOUT), log)
 
     # collect the codes
-    codes = []
+    codes, points = [], []
     for name, (process, log) in runs.items():
         status = process.wait()
         log.close()
@@ -142,11 +158,14 @@ def main(argv):
         if status != 0:
             raise BenchError(f"ngspice failed in {name} (exit {status})")
         codes.append(parse_code(text))
+        points.append(parse_points(text))
         print(f"code_{name} = {codes[-1]}")
+        print(f"min_points_{name} = {points[-1]}")
 
     shift_low, shift_high = shifts(*codes)
     print(f"shift_low = {shift_low}")
     print(f"shift_high = {shift_high}")
+    print(f"min_points = {min(points)}")
 
 
 if __name__ == "__main__":

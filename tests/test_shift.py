@@ -30,6 +30,21 @@ class ParseCode(unittest.TestCase):
                 shift.parse_code(log)
 
 
+class ParsePoints(unittest.TestCase):
+    def test_known_answer(self):
+        log = "first_strobe = 8.75e-05\ndecisions = 4.900000e+01\nmin_points = 1.270000e+02\n"
+        self.assertEqual(shift.parse_points(log), 127)
+
+    def test_missing_points_fail(self):
+        with self.assertRaises(shift.BenchError):
+            shift.parse_points("code = 4.800000e+01\n")
+
+    def test_garbled_points_fail(self):
+        for log in ("min_points = 1.2e+0x", "min_points = 12.5", "min_points = -3", "min_points = 1\nmin_points = 2"):
+            with self.subTest(log=log), self.assertRaises(shift.BenchError):
+                shift.parse_points(log)
+
+
 class Shifts(unittest.TestCase):
     def test_known_answer(self):
         self.assertEqual(shift.shifts(48, 47, 50), (1, 2))

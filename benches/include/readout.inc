@@ -7,3 +7,4 @@ let ovf = bovf gt vhalf
 let conv_us = (tdone - tstart)*1e6
 let idd_ua = -iavg*1e6
 print code ovf conv_us idd_ua
+.include benches/include/decisions.inc
