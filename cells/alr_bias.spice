@@ -13,6 +13,8 @@ xr1 rs r12 vssa sky130_fd_pr__res_high_po w=0.35 l=23 $ n UT ln4 over 0.5 uA
 xr2 r12 r23 vssa sky130_fd_pr__res_high_po w=0.35 l=23
 xr3 r23 r34 vssa sky130_fd_pr__res_high_po w=0.35 l=23
 xr4 r34 vssa vssa sky130_fd_pr__res_high_po w=0.35 l=23
+xrd1 vssa vssa vssa sky130_fd_pr__res_high_po w=0.35 l=23 $ dummy segments at both ends of the string
+xrd2 vssa vssa vssa sky130_fd_pr__res_high_po w=0.35 l=23
 
 * cascode bias, 0.5 uA each
 xmpc vcn vp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -54,4 +56,23 @@ xcl2 vcp pdb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=
 xcl3 kick pdb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xcl4 vn pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xcl5 vcn pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* diffusion-end dummies of the drawn rows, every terminal on the row's source
+* The dummies beside the K units sit on rs, so they load the resistor's top as drawn.
+xmdk1 rs rs rs vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.29 pd=4.58 ps=2.29
+xmdk2 rs rs rs vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.29 pd=4.58 ps=2.29
+xmdk3 rs rs rs vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.29 pd=4.58 ps=2.29
+xmdk4 rs rs rs vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.29 pd=4.58 ps=2.29
+xmdn1 vssa vssa vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.29 pd=4.58 ps=2.29
+xmdn2 vssa vssa vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.29 pd=4.58 ps=2.29
+xmdn3 vssa vssa vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.29 pd=4.58 ps=2.29
+xmdn4 vssa vssa vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.29 pd=4.58 ps=2.29
+xmdn5 vssa vssa vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.29 pd=4.58 ps=2.29
+xmdn6 vssa vssa vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.29 pd=4.58 ps=2.29
+xmdn7 vssa vssa vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.29 pd=4.58 ps=2.29
+xmdn8 vssa vssa vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.29 pd=4.58 ps=2.29
+xmdp1 vdda vdda vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.29 pd=4.58 ps=2.29
+xmdp2 vdda vdda vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.29 pd=4.58 ps=2.29
+xmdp3 vdda vdda vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.29 pd=4.58 ps=2.29
+xmdp4 vdda vdda vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.29 pd=4.58 ps=2.29
 .ends
