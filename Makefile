@@ -28,7 +28,7 @@ model-sim: model
 
 # draw every drawn cell, one script a cell over layout/primitives.py
 PYTHON_EXE ?= python3
-LAYOUT_SCRIPTS := layout/alr_integrator.py layout/alr_c2.py
+LAYOUT_SCRIPTS := layout/alr_integrator.py layout/alr_c2.py layout/alr_bias.py
 layout:
 	@mkdir -p build/layout
 	@for script in $(LAYOUT_SCRIPTS); do $(PYTHON_EXE) $$script build/layout || exit 1; done
@@ -57,6 +57,7 @@ script-test:
 	$(PYTHON) tests/test_shift.py
 	$(PYTHON) tests/test_sweep.py
 	$(PYTHON) tests/test_coupling.py
+	$(PYTHON) tests/test_gate_coupling.py
 	$(PYTHON) tests/test_model.py
 	$(PYTHON) tests/test_flow.py
 	$(PYTHON) tests/test_model_bench.py
