@@ -47,9 +47,14 @@ xmpc y c top vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4
 * has lower bounds, so the MIM's corner spread is acceptable here. The ramp
 * (about 8 ns) passes two inverters, which square it. A Schmitt trigger here
 * regenerated in a few ps and cost ngspice about 350 Newton iterations an edge.
-.subckt alr_phases_delay a y vdd vss rl=20 cw=5
+.subckt alr_phases_delay a y vdd vss cw=5
 xdrive ramp_in a vdd vss alr_phases_inv
-xr ramp_in ramp vss sky130_fd_pr__res_high_po w=0.35 l={rl}
+xr1 ramp_in fold1 vss sky130_fd_pr__res_high_po w=0.35 l=25 $ 150 um folded into six segments of 25 um
+xr2 fold1 fold2 vss sky130_fd_pr__res_high_po w=0.35 l=25 $ second segment
+xr3 fold2 fold3 vss sky130_fd_pr__res_high_po w=0.35 l=25 $ third segment
+xr4 fold3 fold4 vss sky130_fd_pr__res_high_po w=0.35 l=25 $ fourth segment
+xr5 fold4 fold5 vss sky130_fd_pr__res_high_po w=0.35 l=25 $ fifth segment
+xr6 fold5 ramp vss sky130_fd_pr__res_high_po w=0.35 l=25 $ sixth segment
 xc ramp vss sky130_fd_pr__cap_mim_m3_1 w={cw} l={cw}
 xtrip sharp ramp vdd vss alr_phases_inv
 xout y sharp vdd vss alr_phases_inv
@@ -60,9 +65,12 @@ xout y sharp vdd vss alr_phases_inv
 * res_high_po corners move together (cap high with res high) and their
 * product spreads about 1.7x from fast to slow, while this RC stays within
 * about 10%.
-.subckt alr_phases_clkdelay a y vdd vss rl=20
+.subckt alr_phases_clkdelay a y vdd vss
 xdrive ramp_in a vdd vss alr_phases_inv wn=0.84 wp=2
-xr ramp_in ramp vss sky130_fd_pr__res_high_po w=0.35 l={rl}
+xr1 ramp_in fold1 vss sky130_fd_pr__res_high_po w=0.35 l=25 $ 100 um folded into four segments of 25 um
+xr2 fold1 fold2 vss sky130_fd_pr__res_high_po w=0.35 l=25 $ second segment
+xr3 fold2 fold3 vss sky130_fd_pr__res_high_po w=0.35 l=25 $ third segment
+xr4 fold3 ramp vss sky130_fd_pr__res_high_po w=0.35 l=25 $ fourth segment
 xmc vss ramp vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gate capacitor, about 70 fF in inversion
 xmnr sharp ramp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ short channel for a sharp trip on the ramp
 xmpr sharp ramp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.25 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ wide enough to trip near mid-supply
@@ -112,15 +120,15 @@ xckb ckb clk pdi vdda vssa alr_phases_nor2 wn=0.84
 xck ck ckb vdda vssa alr_phases_inv
 
 * Delay the clock ahead of phi2's fall
-xckd ckb ckd vdda vssa alr_phases_clkdelay rl=100
+xckd ckb ckd vdda vssa alr_phases_clkdelay
 
 * Generate the non-overlapping phases
 xn1 n1 ckb n2d vdda vssa alr_phases_nor2
 xn2 n2 ckd n1d vdda vssa alr_phases_nor2
 xn1b n1b n1 vdda vssa alr_phases_inv
 xn2b n2b n2 vdda vssa alr_phases_inv
-xn1d n1b n1d vdda vssa alr_phases_delay rl=150 cw=7
-xn2d n2b n2d vdda vssa alr_phases_delay rl=150 cw=7
+xn1d n1b n1d vdda vssa alr_phases_delay cw=7
+xn2d n2b n2d vdda vssa alr_phases_delay cw=7
 
 * Hold the plate phase from phi2 delayed to phi1 delayed
 * ppb is a dynamic store: n2d pulls it low, n1d (through n1dn) pulls it high, and it floats only
@@ -208,25 +216,4 @@ xdcx cxsel dcx dcxb vdda vssa alr_phases_bbm
 xdcr cxp dcr dcrb vdda vssa alr_phases_bbm
 xdea easel dea deab vdda vssa alr_phases_bbm
 xdeb ebsel deb debb vdda vssa alr_phases_bbm
-
-* Estimated wire loads
-cwire_sfb sfb vssa 15f
-cwire_sfbb sfbb vssa 15f
-cwire_sx sx vssa 15f
-cwire_sxb sxb vssa 15f
-cwire_shold shold vssa 15f
-cwire_sholdb sholdb vssa 15f
-cwire_dcx dcx vssa 10f
-cwire_dcxb dcxb vssa 10f
-cwire_dcr dcr vssa 10f
-cwire_dcrb dcrb vssa 10f
-cwire_dea dea vssa 10f
-cwire_deab deab vssa 10f
-cwire_deb deb vssa 10f
-cwire_debb debb vssa 10f
-cwire_az az vssa 10f
-cwire_azb azb vssa 10f
-cwire_strobe strobe vssa 10f
-cwire_pdo pdo vssa 20f
-cwire_pdob pdob vssa 20f
 .ends
