@@ -15,6 +15,7 @@ CLEAR = 0.40        # tallest diffusion to the nearest track centre
 TRACK_PITCH = 0.42
 TAP_HALF = 0.205
 RAIL_HALF = 0.24
+EDGE = N_EDGE - 0.125   # outer rails' centre from the cell edge, which their taps' implant reaches
 GATE_N, GATE_P = 0.15, 0.25
 SIGNAL = 0.34       # strip strap to the next gate's centre, li to a poly pad's li
 SPACE = 0.27        # diffusion to diffusion between gates
@@ -456,7 +457,7 @@ BOTTOM_PORTS = {"pd": 1.61, "clk": 2.77, "hold": 3.94, "rst": 8.67, "acc": 13.41
 def place_rows(layout):
     """Build every row's gates; return {name: (row, base, flipped)}."""
     rows = {}
-    base = RAIL_HALF
+    base = EDGE
     for name, builder, flipped in ROWS:
         row = GateRow(layout, "alr_phases_" + name, TRACKS[name])
         row.x = START - SPACE
@@ -558,8 +559,8 @@ def phases(layout):
     for name, (row, _, _) in rows.items():
         for _, net, _, _ in row.pins:
             nets.setdefault(net, set()).add(name)
-    height = sum(row.height for row, _, _ in rows.values()) + 2 * RAIL_HALF
-    lows = [rows[name][1] for name in names] + [height - RAIL_HALF]
+    height = sum(row.height for row, _, _ in rows.values()) + 2 * EDGE
+    lows = [rows[name][1] for name in names] + [height - EDGE]
     rights = [rows[name][0].x for name in names]
     east_strap = max(rights[:3]) + 0.9
     metal3 = []
