@@ -27,6 +27,30 @@ xm1 vcm g vcm vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26
 xm2 vcm g vcm vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 .ends
 
+* Wires to the other blocks, as estimated in alr_analog
+.subckt phases_wires sfb sfbb sx sxb shold sholdb dcx dcxb dcr dcrb dea deab deb debb
++ az azb strobe pdo pdob vssa
+csfb sfb vssa 15f
+csfbb sfbb vssa 15f
+csx sx vssa 15f
+csxb sxb vssa 15f
+cshold shold vssa 15f
+csholdb sholdb vssa 15f
+cdcx dcx vssa 10f
+cdcxb dcxb vssa 10f
+cdcr dcr vssa 10f
+cdcrb dcrb vssa 10f
+cdea dea vssa 10f
+cdeab deab vssa 10f
+cdeb deb vssa 10f
+cdebb debb vssa 10f
+caz az vssa 10f
+cazb azb vssa 10f
+cstrobe strobe vssa 10f
+cpdo pdo vssa 20f
+cpdob pdob vssa 20f
+.ends
+
 * Supplies
 * Each copy has its own VDDA source so that its current is measured alone.
 vdda_a vdda_a 0 {vdd}
@@ -68,6 +92,8 @@ rexb_b exbs_b exb_b 500
 xa vdda_a 0 clk_a pd_a hold_a rst_a acc_a exa_a exb_a sfb_a sfbb_a sx_a sxb_a
 + shold_a sholdb_a dcx_a dcxb_a dcr_a dcrb_a dea_a deab_a deb_a debb_a
 + az_a azb_a strobe_a pdo_a pdob_a alr_phases
+xw_a sfb_a sfbb_a sx_a sxb_a shold_a sholdb_a dcx_a dcxb_a dcr_a dcrb_a dea_a deab_a deb_a debb_a
++ az_a azb_a strobe_a pdo_a pdob_a 0 phases_wires
 xlfb_a sfb_a sfbb_a vbody 0 vcm phases_sumsw_load
 xlsx_a sx_a sxb_a vbody 0 vcm phases_sumsw_load
 xlho1_a shold_a sholdb_a vbody 0 vcm phases_sumsw_load
@@ -101,6 +127,8 @@ cpdob_a pdob_a 0 100f
 xb vdda_b 0 clk_b pd_b hold_b rst_b acc_b exa_b exb_b sfb_b sfbb_b sx_b sxb_b
 + shold_b sholdb_b dcx_b dcxb_b dcr_b dcrb_b dea_b deab_b deb_b debb_b
 + az_b azb_b strobe_b pdo_b pdob_b alr_phases
+xw_b sfb_b sfbb_b sx_b sxb_b shold_b sholdb_b dcx_b dcxb_b dcr_b dcrb_b dea_b deab_b deb_b debb_b
++ az_b azb_b strobe_b pdo_b pdob_b 0 phases_wires
 xlfb_b sfb_b sfbb_b vbody 0 vcm phases_sumsw_load
 xlsx_b sx_b sxb_b vbody 0 vcm phases_sumsw_load
 xlho1_b shold_b sholdb_b vbody 0 vcm phases_sumsw_load

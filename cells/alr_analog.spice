@@ -8,11 +8,32 @@ xint vdda vssa vcm vr cs y out cx cr ibo sfb sfbb sx sxb shold sholdb dcx dcxb d
 + dea deab deb debb pdo pdob alr_integrator
 xcmp vdda vssa out vcm cmp az azb strobe ibc pdo pdob alr_comparator
 
-* wire load estimates between the drawn core, the C2 array and the comparator
+* wire load estimates between the drawn blocks
 * The summing node also runs to the CS pin, and OUT to the comparator's input.
 cwsum cs vssa 10f
 cwy y vssa 8f
 cwout out vssa 20f
+
+* phase generator to the core's switch gates and plate drivers, the comparator and the bias
+cwsfb sfb vssa 15f
+cwsfbb sfbb vssa 15f
+cwsx sx vssa 15f
+cwsxb sxb vssa 15f
+cwshold shold vssa 15f
+cwsholdb sholdb vssa 15f
+cwdcx dcx vssa 10f
+cwdcxb dcxb vssa 10f
+cwdcr dcr vssa 10f
+cwdcrb dcrb vssa 10f
+cwdea dea vssa 10f
+cwdeab deab vssa 10f
+cwdeb deb vssa 10f
+cwdebb debb vssa 10f
+cwaz az vssa 10f
+cwazb azb vssa 10f
+cwstrobe strobe vssa 10f
+cwpdo pdo vssa 20f
+cwpdob pdob vssa 20f
 .ends
 
 * macro with its 40-unit C2

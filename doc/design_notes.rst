@@ -192,6 +192,25 @@ A single C2 bench with three converters was too slow
    (benches/c2_shift.py) that runs the same deck three times side by side, once with each
    C2 version, and takes the differences of the three codes.
 
+A decision resolved in one time step
+   With Gear, the default tolerances, a 50 ns bound and device bypass, ngspice could take
+   one step of about 1 ns across the StrongARM's whole evaluation, because the latch's
+   nodes fall almost linearly until regeneration takes over and the error estimate stays
+   small. A conversion at 64·dC/C1 = 5.21 at tt read 6 with the strobe of the phase
+   generator as it now is (``signoff sim conv_low`` at tt with the decks of commit
+   333f832, extracted core and schematic blocks), and code 0 before the strobe was
+   corrected. A plain run of ``conv_q3``'s deck at tt without the forced steps had as few
+   as 16 time points in a 3 ns decision window. Every conversion deck now has a PWL source on
+   an otherwise unused node (benches/include/sources.inc) with a corner every 0.1 ns for
+   6 ns after each CLK rise from the first strobed one, which keeps the step near 10 ps,
+   and benches/include/decisions.inc prints the fewest accepted points in any 3 ns window
+   after a strobe's rise. With it ``conv_low`` reads 5 at tt with at least 139 points in a
+   window, and ``conv_q3`` at tt took 163 CPU-seconds against 130 without the forced
+   steps (plain runs of the same deck, extracted core, one other run on the machine), so
+   the forced steps cost about a quarter more. Device bypass stays on, because the window
+   holds well over 10 points with it and the range sweep (``make conv-sweep``) compares
+   the codes with bypass-free references.
+
 Switch charge
 -------------
 
@@ -414,6 +433,17 @@ S_x opened inside the comparator's decision at fast
    slow and fast, and S_x opens 1.62, 1.56 and 1.76 ns after the latch's window closes
    (schematic, ``signoff sim`` of ``phases``). Row sx_after_decision holds the margin above
    zero.
+
+The half step's strobe started in phi1
+   The strobe gate took the extraction mode from the mode latches, which pass EXA only in
+   the delayed phi1, so in the half-step cycle the strobe started about 30 ns after CLK
+   rose, after the preamp's auto-zero had begun, and the latch evaluated an auto-zeroing
+   preamp for the rest of phi1. The controller ignored that decision, but the comment
+   above the gate said the strobe never started on a changing mode. A latch now follows
+   the latched modes while CLK is low and holds them from CLK's rise, and the strobe is
+   gated by its output, so it judges the phi2 that CLK's rise ends. ``phases`` counts the
+   strobes that start more than 5 ns after a CLK rise (row strobe_at_clock): 1 in each of
+   its two copies before the change and 0 after, of 5 and 4 strobes (schematic, at tt).
 
 Layout of the integrator core
 -----------------------------
