@@ -31,10 +31,6 @@ xm4 xb xa dn vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=
 xm5 xa xb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as xm3
 xm6 xb xa vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as xm5
 
-* estimated wire loads
-cwxa xa vssa 1f
-cwxb xb vssa 1f
-
 * reset switches
 xr1 xa clk vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ resets xa in a few ns
 xr2 xb clk vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as xr1
@@ -63,11 +59,11 @@ xwn_p2 winb wdd vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2
 * so the common-mode dip at the start of evaluation never sets both.
 xia_n sa xa vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong pull-down, low threshold
 xia_p sa xa sa1 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, off in power-down
-xia_w sa1 winb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ window, wide beside xia_p; off in power-down
+xia_w sa1 winb vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ window, wide beside xia_p to charge the drawn sa wiring within 3 ns at slow; off in power-down
 xia_c sa winb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds sa low outside the window
 xib_n sb xb vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as xia_n
 xib_p sb xb sb1 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as xia_p
-xib_w sb1 winb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as xia_w
+xib_w sb1 winb vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as xia_w
 xib_c sb winb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as xia_c
 
 * decision store, forced low by pd
@@ -77,14 +73,14 @@ xib_c sb winb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 * that only leaks has one solution in every time step: a cross-coupled NOR latch here, with
 * 20 fF stores, swapped its state in a single 1.9 ns step of a conversion at the default
 * tolerances (doc/design_notes.rst).
-xsan_n san sa vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xsan_p san sa vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2.4x the NMOS, near mid-rail trip
+xsan_n san sa vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ turns xm_p2 on through the drawn wiring within 3 ns at slow
+xsan_p san sa vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off in power-down; 1.2x the NMOS width
 xm_p1 m1 pd vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ off in power-down; wide, in series with xm_p2
 xm_p2 m san m1 vdda sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ writes m high within the decision window at slow
 xm_n1 m sb vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ writes m low within the decision window at slow
 xm_n2 m pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, holds m low in power-down
 xcm m vssa sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 $ about 30 fF, against leakage and kicks
-xmi_n mn m vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xmi_n mn m vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives xo and the drawn mn wire within 3 ns at slow
 xmi_p mn m vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off in power-down
 
 * output buffer

@@ -9,6 +9,11 @@ xcref gref ref sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ same as xcin, so both gate
 * input pair
 xm1 outn gin tail vssa sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ near weak inversion at 4 uA for gm/Id; offset is stored
 xm2 outp gref tail vssa sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as xm1
+* The pair is drawn as ABBA over BAAB in fingers of 1 um, with a dummy at each row end.
+xmd1 tail tail tail vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dummy, keeps the end fingers' surroundings
+xmd2 tail tail tail vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dummy
+xmd3 tail tail tail vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dummy
+xmd4 tail tail tail vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dummy
 
 * load resistors, 250 kOhm a side
 xr1a vdda n1a vssa sky130_fd_pr__res_high_po w=0.35 l=44 $ six segments of 44 um: 0.5 V drop at 2 uA
@@ -44,12 +49,11 @@ xmt1 tail ibias vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.5
 xmt2 tail ibias vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
 xmt3 tail ibias vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
 xmt4 tail ibias vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
-
-* estimated wire loads, the outputs routed to the latch
-cwgin gin vssa 1f
-cwgref gref vssa 1f
-cwoutn outn vssa 3f
-cwoutp outp vssa 3f
+* The mirror is drawn in two rows of 1 um fingers, with a dummy at each row end.
+xmbd1 vssa vssa vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dummy, keeps the end fingers' surroundings
+xmbd2 vssa vssa vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dummy
+xmbd3 vssa vssa vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dummy
+xmbd4 vssa vssa vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dummy
 
 * power-down clamps
 xmpd ibias pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, holds a node with no current
