@@ -28,7 +28,7 @@ model-sim: model
 
 # draw every drawn cell, one script a cell over layout/primitives.py
 PYTHON_EXE ?= python3
-LAYOUT_SCRIPTS := layout/alr_integrator.py layout/alr_c2.py layout/alr_bias.py layout/alr_phases.py
+LAYOUT_SCRIPTS := layout/alr_integrator.py layout/alr_c2.py layout/alr_bias.py layout/alr_comparator.py layout/alr_phases.py
 layout:
 	@mkdir -p build/layout
 	@for script in $(LAYOUT_SCRIPTS); do $(PYTHON_EXE) $$script build/layout || exit 1; done
