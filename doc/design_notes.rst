@@ -505,6 +505,69 @@ Shields around S_fb and S_x
    sheet covers the first two, so they have no such shield. No conversion has been run
    on the changed core, so its effect on the code is not measured.
 
+Layout of the bias, the comparator and the phase generator
+-----------------------------------------------------------
+
+The bias's rs routing merged most nets in LVS
+   The first routing of the beta multiplier's row took every strip of the row to the rs
+   line under it, drains included, so LVS found most nets merged. Only the vssa and rs
+   strips are routed down now.
+
+Implants of neighbouring diffusions 0.25 um apart
+   Diffusions 0.5 um apart in one bias row left their n+ and p+ implants 0.25 um apart,
+   under the kit's 0.38 um (nsdm.1, psdm.1 in KLayout's deck), and the tap strips came as
+   close to the resistor ring's implant. The implant now bridges neighbouring diffusions
+   and joins the tap strips to the ring's.
+
+The drawn bias's currents are 1 to 3% higher than the schematic's
+   The bias's 4 um units are drawn as two 2 um fingers, which the kit's model gives a
+   little more current than one 4 um device. At slow the extraction reads 3.79 uA at ibo
+   against 3.72 uA on the schematic, and a schematic with the fingers split the same way
+   read 3.80 uA, so the difference is the device shape, not the wiring (``bias_start``,
+   ``signoff sim`` at slow).
+
+The first extracted comparator decided wrongly at fast
+   On the first extraction the preamp's outputs carried an offset of -11.5 mV at fast:
+   the latch's window line, the straps of its small MIMs and the xa trunk ran beside outn
+   and outp and kicked them as the auto-zero switches opened. The MIMs moved into the
+   latch's logic, the StrongARM was turned so that xa, xb and its clock leave beside the
+   logic, and every latch net now couples at most 0.04 fF to outn or outp.
+
+The StrongARM decided 12 mV the wrong way
+   xa carried 8.2 fF of wiring and xb 9.1 fF, and the latch then resolved 12 mV against
+   its input at fast. Their routes were made alike, to 8.54 and 8.68 fF.
+
+az reached outn more than outp
+   The pdb gate line under the lower az line shielded outp only, so az coupled 0.22 fF
+   more into outn. A mirror-image pdb line over the upper row brings the two to 0.129 and
+   0.112 fF.
+
+The drawn latch resolved 1 mV in 3.63 ns at slow
+   The drawn wiring of sa, san and mn slowed the decision path past the 3 ns target.
+   Respacing the StrongARM's trunks, moving the clock inverter beside it and contacting the
+   small MIMs through one via3 brought it to 3.11 ns. The rest needed larger devices:
+   the window PMOS xia_w and xib_w from 1 to 2 um, and xsan_n and xmi_n from 0.42 to
+   0.84 um. The extraction now resolves 1 mV in 1.66, 2.83 and 1.15 ns at tt, slow and
+   fast (``cmp_speed``, ``signoff sim`` of the drawn cell).
+
+Twenty-seven tracks over one row of the phase generator
+   With every select driver in the top row and its gating logic in the row below, the
+   top channel needed 27 tracks. Each break-before-make pair now sits whole in one row,
+   with its logic, which leaves 13.
+
+The phase generator's cell edge moved with its tap implant
+   The outer rails' tap implant reached 0.11 um past the rail metal, which moved the
+   cell's bounding box and with it every port's place. The rails sit 0.11 um inside the
+   edge now.
+
+The extracted phase generator's gaps are longer
+   The RC ramps carry 12.8 to 18.3 fF of wiring on top of their 70 to 100 fF, so the
+   extraction reads a non-overlap gap of 17.4, 25.5 and 13.5 ns at tt, slow and fast
+   against 14.4, 20.8 and 11.4 ns on the schematic, and S_x opens later after the strobe
+   (sx_margin 3.9 against 2.3 ns at tt). Every row of ``phases`` still holds, because the
+   timing has lower bounds only (``signoff sim`` of the drawn cell, without the wire
+   estimates to the other blocks).
+
 Model bench
 -----------
 

@@ -30,18 +30,18 @@ cvcm vcm 0 10n
 
 * decision steps
 * ngspice shortens its step after each corner of a PWL, so this source on an otherwise unused
-* node holds the step near 10 ps for 6 ns after every CLK rise from the first strobed one on.
-* Without it a single 1 ns step could carry the StrongARM across its whole evaluation.
+* node holds the step near 10 ps from 1 to 5.5 ns after every CLK rise from the first strobed
+* one on. The strobe crosses half the supply about 2 ns after CLK's edge starts at every corner, and
+* the latch decides within the next 3 ns. Without this a single 1 ns step could carry the
+* StrongARM across its whole evaluation.
 * t_decide assumes START arrives within the wake-up: the first strobe ends the half step's
 * phi2, 85 cycles after the first CLK rise that follows PD's fall (2 synchroniser, 16 wake,
 * 2 reset, 64 accumulation and the half step). decisions.inc counts the points it gives.
 .param t_decide={t_pd + 85.5u}
-vdecide decide 0 pwl(0n 0 0.1n 1 0.2n 0 0.3n 1 0.4n 0 0.5n 1 0.6n 0 0.7n 1 0.8n 0 0.9n 1 1n 0 1.1n 1
-+ 1.2n 0 1.3n 1 1.4n 0 1.5n 1 1.6n 0 1.7n 1 1.8n 0 1.9n 1 2n 0 2.1n 1 2.2n 0 2.3n 1
-+ 2.4n 0 2.5n 1 2.6n 0 2.7n 1 2.8n 0 2.9n 1 3n 0 3.1n 1 3.2n 0 3.3n 1 3.4n 0 3.5n 1
-+ 3.6n 0 3.7n 1 3.8n 0 3.9n 1 4n 0 4.1n 1 4.2n 0 4.3n 1 4.4n 0 4.5n 1 4.6n 0 4.7n 1
-+ 4.8n 0 4.9n 1 5n 0 5.1n 1 5.2n 0 5.3n 1 5.4n 0 5.5n 1 5.6n 0 5.7n 1 5.8n 0 5.9n 1
-+ 6n 0
+vdecide decide 0 pwl(0 0 1n 0 1.1n 1 1.2n 0 1.3n 1 1.4n 0 1.5n 1 1.6n 0 1.7n 1 1.8n 0 1.9n 1 2n 0 2.1n 1
++ 2.2n 0 2.3n 1 2.4n 0 2.5n 1 2.6n 0 2.7n 1 2.8n 0 2.9n 1 3n 0 3.1n 1 3.2n 0 3.3n 1
++ 3.4n 0 3.5n 1 3.6n 0 3.7n 1 3.8n 0 3.9n 1 4n 0 4.1n 1 4.2n 0 4.3n 1 4.4n 0 4.5n 1
++ 4.6n 0 4.7n 1 4.8n 0 4.9n 1 5n 0 5.1n 1 5.2n 0 5.3n 1 5.4n 0 5.5n 1
 + 1u 0) r=0 td={t_decide}
 rdecide decide 0 1meg
 
