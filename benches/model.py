@@ -8,7 +8,7 @@ import subprocess
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from shift import SUBCKT, BenchError, inline, leaf_cells  # noqa: E402
+from shift import SUBCKT, BenchError, flatten_probes, inline, leaf_cells  # noqa: E402
 
 MODEL = "model/run_model.sh"
 VR = 0.3
@@ -243,7 +243,7 @@ def main():
     cells = "\n".join(f".include {path}" for path in leaves)
     decks = dict(BLOCKS, conversion=CONVERSION)
     for name, (template, _) in decks.items():
-        title, body = inline(root / template, root, frozenset(supplied)).split("\n", 1)
+        title, body = flatten_probes(inline(root / template, root, frozenset(supplied)), supplied).split("\n", 1)
         (work / f"{name}.sp").write_text(f"{title}, for the model\n.include {header}\n.include {netlist}\n{cells}\n{body}\n")
 
     # run the conversion beside the block decks, one at a time

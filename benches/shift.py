@@ -55,6 +55,65 @@ def inline(path, root, supplied=frozenset(), depth=0):
     return "\n".join(lines)
 
 
+def instances(lines):
+    """Map each subcircuit instance in lines to its subcircuit's name, in lower case."""
+    found = {}
+    for line in lines:
+        words = [word for word in line.split() if "=" not in word]
+        if len(words) > 1 and words[0].lower().startswith("x"):
+            found[words[0].lower()] = words[-1].lower()
+    return found
+
+
+def scopes(text):
+    """Instances at the top level ('') and inside each subcircuit, continuation lines joined."""
+    joined = []
+    for line in text.splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    bodies, current = {"": []}, ""
+    for line in joined:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        key = words[0].lower()
+        if key == ".subckt" and len(words) > 1:
+            current = words[1].lower()
+            bodies[current] = []
+        elif key == ".ends":
+            current = ""
+        else:
+            bodies[current].append(line)
+    return {name: instances(lines) for name, lines in bodies.items()}
+
+
+PROBE = re.compile(r"(?<![\w@.])(x\w*(?:\.\w+)+)", re.IGNORECASE)
+
+
+def flatten_probes(text, supplied):
+    """Write probes of nets inside a supplied (extracted, flat) cell as the flat netlist names them.
+
+    v(xdut.xlat.m) becomes v(xdut.xlat_m) when xdut is an instance of a supplied cell, as signoff
+    does for the decks that it runs itself; paths through schematic parents are followed."""
+    scope = scopes(text)
+
+    def rename(match):
+        parts = match.group(1).split(".")
+        cell = ""
+        for index, part in enumerate(parts[:-1]):
+            child = scope.get(cell, {}).get(part.lower())
+            if child is None:
+                return match.group(1)
+            if child in supplied:
+                return ".".join(parts[:index + 1]) + "." + "_".join(parts[index + 1:])
+            cell = child
+        return match.group(1)
+
+    return PROBE.sub(rename, text)
+
+
 def replace_once(text, pattern, value, what):
     """Replace what follows the pattern's group on exactly one line."""
     changed, count = re.compile(pattern, re.MULTILINE).subn(lambda m: m.group(1) + value, text)
@@ -137,7 +196,7 @@ def main(argv):
         raise BenchError(f"not run by signoff: {error} is unset") from error
     supplied = {name.lower() for name in SUBCKT.findall(netlist.read_text())}
     cells = "\n".join(f".include {path}" for path in leaf_cells(root, supplied))
-    template = inline(root / TEMPLATE, root, frozenset(supplied))
+    template = flatten_probes(inline(root / TEMPLATE, root, frozenset(supplied)), supplied)
     title, body = template.split("\n", 1)
 
     # write and start the three conversions

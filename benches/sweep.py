@@ -7,7 +7,7 @@ import subprocess
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from shift import SUBCKT, BenchError, inline, leaf_cells, parse_code  # noqa: E402
+from shift import SUBCKT, BenchError, flatten_probes, inline, leaf_cells, parse_code  # noqa: E402
 
 TEMPLATE = "benches/sweep.sp"
 
@@ -113,7 +113,7 @@ def main():
     jobs = int(os.environ.get("SWEEP_JOBS", "4"))
     supplied = {name.lower() for name in SUBCKT.findall(netlist.read_text())}
     cells = "\n".join(f".include {path}" for path in leaf_cells(root, supplied))
-    title, body = inline(root / TEMPLATE, root, frozenset(supplied)).split("\n", 1)
+    title, body = flatten_probes(inline(root / TEMPLATE, root, frozenset(supplied)), supplied).split("\n", 1)
 
     # write every deck
     queue = []

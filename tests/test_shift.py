@@ -86,6 +86,37 @@ class Deck(unittest.TestCase):
             shift.swap_top("title\nx1 a b alr_analog\n", "alr_analog_c2_48")
 
 
+class FlattenProbes(unittest.TestCase):
+    TEXT = (
+        "title\nxdut vdda 0 in ref alr_comparator\nxa a b alr_analog\n"
+        "xdc1 cs cx sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44\n"
+        ".subckt alr_analog a b\nxcore a b\n+ alr_analog_core\n.ends\n"
+        ".subckt alr_analog_core a b\nxcmp a b c alr_comparator\nxph a b alr_phases\n.ends\n"
+    )
+
+    def flatten(self, probe, supplied=frozenset({"alr_comparator"})):
+        return shift.flatten_probes(self.TEXT + f"save {probe}\n", supplied).splitlines()[-1]
+
+    def test_top_level_instance(self):
+        self.assertEqual(self.flatten("v(xdut.xlat.m)"), "save v(xdut.xlat_m)")
+
+    def test_net_of_the_cell_kept(self):
+        self.assertEqual(self.flatten("v(xdut.outp)"), "save v(xdut.outp)")
+
+    def test_through_schematic_parents(self):
+        self.assertEqual(self.flatten("v(xa.xcore.xcmp.xpre.gin)"), "save v(xa.xcore.xcmp.xpre_gin)")
+        self.assertEqual(self.flatten("v(xa.xcore.strobe)"), "save v(xa.xcore.strobe)")
+
+    def test_schematic_cell_kept(self):
+        self.assertEqual(self.flatten("v(xa.xcore.xph.xn1.y)"), "save v(xa.xcore.xph.xn1.y)")
+        self.assertEqual(self.flatten("v(xa.xcore.xph.xn1.y)", frozenset({"alr_phases"})),
+                         "save v(xa.xcore.xph.xn1_y)")
+
+    def test_device_and_unknown_paths_kept(self):
+        self.assertEqual(self.flatten("@c.xdc1.c1[capacitance]"), "save @c.xdc1.c1[capacitance]")
+        self.assertEqual(self.flatten("v(xq.r.s)"), "save v(xq.r.s)")
+
+
 class Variant(unittest.TestCase):
     def test_vr_known_answer(self):
         text = "title\n.param vr_volts=0.3 tdelay=0.5n\n"
