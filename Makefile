@@ -66,9 +66,13 @@ script-test:
 flow:
 	flow/run_flow.sh
 
+# both configurations at once, the drawn cells' log printed after the converter's
 signoff: build
-	signoff run signoff/alrslope_core.toml
-	signoff run $(CONFIG)
+	@signoff run signoff/alrslope_core.toml > build/signoff_core.log 2>&1 & core=$$!; \
+	signoff run $(CONFIG); converter=$$?; \
+	wait $$core; drawn=$$?; \
+	echo; cat build/signoff_core.log; \
+	[ $$converter -eq 0 ] && [ $$drawn -eq 0 ]
 
 pending:
 	@echo "Open items (signoff/pending):"

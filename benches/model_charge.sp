@@ -3,8 +3,6 @@ switch charge per cycle for the model, short run
 * starts near 22.5 us, after the wake-up.
 .param vr_volts=0.3 tdelay=0.5n t_pd=2u t_start=8u t_up=1
 .include benches/include/converter.inc
-* a measurement of small charges: no device bypass
-.options bypass=0
 
 .control
 set num_threads=1

@@ -1,8 +1,6 @@
 integrator output steps at the mode changes
 .param vr_volts=0.3 tdelay=0.5n t_pd=2u t_start=8u t_up=1
 .include benches/include/converter.inc
-* a measurement of small charges or a reference: no device bypass
-.options bypass=0
 
 * dC = 3 C1/4 as three C1 units
 xdc1 cs cx sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44

@@ -3,8 +3,6 @@ switch charge per cycle in the integrator loop
 * leave behind, so OUT's drift per accumulation cycle times C2 is the net injected charge.
 .param vr_volts=0.3 tdelay=0.5n t_pd=2u t_start=8u t_up=1
 .include benches/include/converter.inc
-* a measurement of small charges or a reference: no device bypass
-.options bypass=0
 
 .control
 set num_threads=1

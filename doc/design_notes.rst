@@ -207,9 +207,30 @@ A decision resolved in one time step
    after a strobe's rise. With it ``conv_low`` reads 5 at tt with at least 139 points in a
    window, and ``conv_q3`` at tt took 163 CPU-seconds against 130 without the forced
    steps (plain runs of the same deck, extracted core, one other run on the machine), so
-   the forced steps cost about a quarter more. Device bypass stays on, because the window
-   holds well over 10 points with it and the range sweep (``make conv-sweep``) compares
-   the codes with bypass-free references.
+   the forced steps cost about a quarter more. Device bypass kept the window well over 10
+   points, but with every block drawn it moved the switches' charge: ``conv_low`` read 6 at
+   tt with bypass and 5 without, and the bypass-free reference at reltol 1e-5 of the range
+   sweep reads 5 (plain runs of the sweep's deck for 64·dC/C1 = 5.21). The conversion decks
+   now run without bypass.
+
+The conversion at 5.21 reads 6 at tt
+   With all five blocks extracted, ``conv_low`` reads 6 at tt for 64·dC/C1 = 5.21 (row
+   low_code, 0.79 LSB of its 1). The waveforms of that conversion with the sign-off's
+   settings (x05 of the range sweep at tt, with the latch's nodes saved) show that the
+   decisions are right: each strobe crosses 0.9 V 2.1 ns after CLK's edge starts, the
+   StrongARM's nodes part by 0.9 V 0.45 to 0.7 ns later with 21 to 33 accepted points
+   between, and the fewest points in a 6 ns window after CLK is 210 (median step 17 ps).
+   OUT stands 0.5 mV above its phi1 level after the fifth full step, where an ideal
+   integrator would stand 2.2 mV below, so the sixth step is taken. The difference is the
+   net charge per cycle that the model bench reads at tt (0.375 fC over about 70 cycles,
+   2.6 mV on C2). With the bias, the comparator and the phase generator as schematics it was
+   0.196 fC. Plain runs of the model bench's charge deck at tt read 0.358 fC with every block
+   extracted, 0.245 fC with the phase generator's schematic in place of its extraction,
+   0.310 fC with the comparator's, and 0.268 fC with both, so most of the rise follows the
+   drawn phase generator's switch-drive edges, against which the dummies were trimmed on the
+   schematic (signoff/pending, switch-charge). Inside the model bench the same deck read
+   0.375 fC, and run again alone in that bench's folder 0.358 fC, twice alike; the cause of
+   that difference was not found, so the figure is good to a few hundredths of a fC.
 
 Switch charge
 -------------

@@ -219,3 +219,94 @@ core they simulated.
        comparator's offset.
      - read against the netlist
      - corrected
+
+Review of the built converter
+-----------------------------
+
+The converter as built to its specification was read again, by the same method, together
+with conversions at further inputs on the extracted core. The results below come from the
+extracted netlists of all five drawn blocks (the integrator core, C2, the bias, the
+comparator and the phase generator), in the sign-off runs named in each row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 20 12
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Result
+   * - V1
+     - The conversion decks' settings (Gear, default tolerances, 50 ns bound, device
+       bypass) let ngspice take one step of about 1 ns across the StrongARM's whole
+       evaluation. At tt a conversion at 64·dC/C1 = 5.21 read 0, and reference runs
+       checked only 3C1/4.
+     - serious
+     - Every conversion deck has a PWL source on an unused node with a corner every
+       0.1 ns from 1 to 5.5 ns after each strobed CLK rise, which keeps the step near
+       10 ps over every decision, and prints the fewest accepted time points in any 3 ns
+       window after a strobe (benches/include/decisions.inc). Device bypass stays,
+       because that figure holds with it and the range sweep agrees with bypass-free
+       references.
+     - rows decision_points_* on conv_zero, conv_q1, conv_q3 (with its seeds), conv_over,
+       conv_low, vr_shift, c2_shift and the model bench's conversion (at least 10 points);
+       row low_code on ``conv_low`` at every corner (code within 1 LSB of 64·dC/C1 near 5);
+       ``make conv-sweep``, eight inputs from 1.1 to 60.9 at each corner against
+       references at reltol 1e-5 without bypass, recorded in doc/decision_sweep.rst
+     - SWEEP_RESULT
+   * - V2
+     - In the half-step cycle the strobe started about 30 ns after CLK rose, inside the
+       preamp's auto-zero, because the mode latches pass EXA only in the delayed phi1.
+       The comment above the strobe gate said the opposite.
+     - moderate
+     - A latch in the phase generator follows the latched modes while CLK is low and holds
+       them from CLK's rise, and it gates the strobe, so a strobe starts only at CLK's
+       rising edge after a cycle with an extraction mode latched. Comment corrected.
+     - ``phases`` at every corner, row strobe_at_clock (strobes that start more than
+       5 ns after a CLK rise)
+     - PHASES_RESULT
+   * - V4
+     - layout/alr_core.py held 41% of the project's code: the drawing primitives, the
+       OTA, the switches, C1 and the C2 arrays.
+     - minor
+     - layout/primitives.py holds the primitives, and each drawn block has its own
+       script: alr_integrator.py, alr_c2.py, alr_bias.py, alr_comparator.py and
+       alr_phases.py.
+     - the four cells drawn before the split, compared layer by layer and label by label
+       before and after; LVS and areas in the core configuration
+     - XOR of every layer and every label empty for alr_integrator and the three C2
+       arrays, so LVS and areas are unchanged (alr_integrator 4128.1 um2); LVS 7 of 7
+       cells match (CORE_RUN)
+   * - M3
+     - The settings rule compared codes and did not bound the step, so a reference
+       without bypass could still step across a decision.
+     - serious
+     - As V1: the forced steps and the printed point count on every conversion bench;
+       the references of the sweep carry the same forced steps.
+     - as V1
+     - as V1
+   * - M6
+     - Ideal wire-load capacitors in the schematics of the cells that get drawn fail LVS.
+     - moderate
+     - alr_preamp, alr_latch and alr_phases lost their wire-load estimates. The phase
+       generator's estimates for its wires to the other blocks moved to alr_analog,
+       which is not drawn yet, and to the ``phases`` bench.
+     - LVS of alr_bias, alr_comparator and alr_phases in the core configuration
+     - netgen matches all three uniquely (28, 82 and 313 devices after merging parallel
+       devices), and both DRC decks find no error (CORE_RUN)
+   * - M7
+     - The coupling budget left out the preamp's gates, which float through phi2; 0.13 fF
+       of unmatched coupling from a 1.8 V net is about 1 mV.
+     - moderate
+     - The preamp's gates are shielded under a grounded met5 plate, and their couplings
+       are listed from the extracted comparator (benches/gate_coupling.py, with its tests).
+     - row preamp_gate_coupling: the difference of coupling from any switching net of the
+       comparator (its digital ports and every net of the latch) to the two gates, at
+       most 0.05 fF
+     - 0.00000 fF: az couples 0.117 fF and azb 0.051 fF to each gate, and no other
+       switching net reaches either (MODELS_RUN)
+
+V3 (the model against a transistor sweep) and V5 (noise) are taken up with the resolution
+modes, which need both.

@@ -10,11 +10,10 @@
 * XSPICE bridges would cut trtol to 1, which doubles the run time, so xtrtol restores it.
 * Gear with KLU at the default tolerances; the conversion decks bound the step at 50 ns. The
 * macro's stores are dynamic (no keeper), so none has a second solution that a large step could
-* land in (doc/design_notes.rst, "Latches settled in the wrong state"). Bypass skips a device's
-* evaluation while its terminal voltages stay within the tolerances, which the idle gates of
-* the phase generator do for most of a cycle: a third less CPU time a conversion. The decks
-* that measure charge or serve as references turn it off again.
-.options xtrtol=7 klu method=gear bypass=1
+* land in (doc/design_notes.rst, "Latches settled in the wrong state"). Device bypass stays off:
+* with every block drawn it moved the switches' charge enough that a conversion at 5.21 read 6
+* at tt, where the bypass-free reference at reltol 1e-5 reads 5.
+.options xtrtol=7 klu method=gear bypass=0
 
 * supplies
 vdda vdda 0 {vdd}
