@@ -118,11 +118,8 @@ The codes at 3C1/4 equal those of reference runs at reltol 1e-5 (``make conv-ref
 whose parameters the ``model`` bench takes from block runs at each corner: C1 and C2 from
 the kit's units, the OTA's gain at two output levels, the switches' charge per cycle, the
 leak from Y and the comparator's offset and delay. The code edges are found by bisection to
-about 0.001 LSB, so INL figures of that size are at the bisection's resolution. The edges
-sit 0.14 to 0.44 LSB below their ideal positions k - 0.5 (0.18 to 0.33 at tt, 0.14 to 0.26
-at slow, 0.23 to 0.44 at fast), an offset of the whole transfer
-curve set mostly by the switches' injected charge (0.17 to 0.23 fC a cycle), which the INL
-figure does not count.
+about 0.001 LSB, so INL figures of that size are at the bisection's resolution. The INL
+figure does not count an offset of the whole transfer curve, which is not specified.
 
 Every phi2 moves OUT from VCM to VCM plus C2's voltage, up to 0.56 V near full scale. The OTA
 slews that step at 2.82, 1.91 and 4.21 V/us and settles to 1 mV in 230, 317 and 161 ns of

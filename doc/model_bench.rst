@@ -4,8 +4,9 @@ Model bench
 The ``model`` bench gives the real-number model its parameters at each corner, compares it
 with one transistor conversion, and measures the converter's linearity in the model. It is a
 command bench (``python3 benches/model.py``) that runs once for each corner. Its decks take
-the corner's header and netlist from the sign-off, so the integrator core and the 40-unit C2
-array run as extracted (C only) and the bias, comparator and phase generator as schematics.
+the corner's header and netlist from the sign-off, so the five drawn blocks (the integrator
+core, the 40-unit C2 array, the bias, the comparator and the phase generator) run as
+extracted (C only).
 You run it at one corner with::
 
    signoff sim signoff/alrslope.toml model --corner tt

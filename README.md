@@ -16,29 +16,32 @@ VCM and neither the OTA's offset nor the parasitics move charge into C2.
 ## Block diagram
 
 ```
-             VR  VSSA                                 VDDA   PD
-              |   |                                    |     |
- ==== drawn: alr_integrator (121 x 34 um) ======   +------+-----+------+
- CX <----[drive: CX, CR]                        |   | bias: beta        |--> OTA, comparator
- CR <----                                       |   | multiplier, start |
- CS o-----------------+ sum                     |   +-------------------+
-                      |                         |
- C1 (4 units) --||----+--[S_x: phi2]-- Y -------|--||-- OUT    drawn: alr_c2_40 (C2, 40 units)
- [drive: E1a, E1b]    |                         |
- [hold: sum, OUT to VCM with PD]                |
-         VCM --[+]    |                         |
-               [-] ---+--[ OTA ]----------------|------+-- OUT --> preamp (auto-zero in phi1) --> StrongARM + store --> CMP
-                      +-----[S_fb: phi1]--------|------+                                              ^ strobe
- ================================================
- CLK, PD --> phase generator (non-overlap, mode stores, plate gating, drivers) ----------------------+
+ ==== drawn: alr_integrator (121.9 x 33.9 um) =================      drawn: alr_c2_40 (118.7 x 83.1 um)
+ CX <----[drive: CX, CR]                                      |
+ CR <----                                                     |
+ CS o-----------------+ sum                                   |
+                      |                                       |
+ C1 (4 units) --||----+--[S_x: phi2]-- Y ---------------------|------||------ OUT    (C2, 40 units)
+ [drive: E1a, E1b]    |                                       |
+ [hold: sum, OUT to VCM with PD]                              |
+         VCM --[+]    |                                       |
+               [-] ---+--[ OTA ]------------------------------|------+-- OUT --> drawn: alr_comparator (83.7 x 33.4 um)
+                      +-----[S_fb: phi1]----------------------|------+            preamp (auto-zero in phi1) --> StrongARM + store --> CMP
+ ==============================================================                                                   ^ strobe
+ drawn: alr_bias (58.5 x 33.3 um): beta multiplier, start-up, PD clamps --> OTA, comparator                      |
+ drawn: alr_phases (59.5 x 40.7 um): non-overlap, mode stores, plate gating, drivers (CLK, PD) -------------------+
  CLK, PD, START, CMP --> controller (SystemVerilog) --> HOLD RST ACC EXA EXB, CODE[5:0], OVF, DONE
 ```
 
-The integrator core (OTA, S_fb and S_x with their dummies, the hold switches, the four plate
-drivers and C1) and the three C2 arrays are drawn by layout/alr_core.py and simulated as
-extracted (C only); the bias, the phase generator and the comparator are simulated as
-schematics with estimated wire loads, and the wires between the core, C2 and the comparator
-keep estimates at the level above (cells/alr_analog.spice).
+Five blocks are drawn, each by its own klayout.db script over the drawing primitives of
+layout/primitives.py: the integrator core alr_integrator (OTA, S_fb and S_x with their
+dummies, the hold switches, the four plate drivers and C1) by layout/alr_integrator.py, the
+three C2 arrays alr_c2_32, alr_c2_40 and alr_c2_48 by layout/alr_c2.py, the bias alr_bias by
+layout/alr_bias.py, the comparator alr_comparator (preamp and StrongARM latch) by
+layout/alr_comparator.py, and the phase generator alr_phases by layout/alr_phases.py. The
+converter's sign-off configuration (signoff/alrslope.toml) simulates all five as extracted
+(C only); the wires between the blocks keep estimated loads at the level above
+(cells/alr_analog.spice).
 
 The phase generator's mode latches and the comparator's decision store are dynamic: they
 have no keeper and are rewritten every clock cycle, so CLK must run whenever PD is low. Stop
@@ -49,8 +52,8 @@ the clock only with PD high, where every store is driven.
 The integrator core: C1's four units in a common centroid inside their dummy ring (left,
 under a grounded met5 plate), the plate drivers and summing-node switches along the bottom,
 and the OTA with its common-centroid input pair, interdigitated mirrors and Miller capacitor
-(right). doc/layout/ also holds the three C2 arrays. The pictures are made by
-`$PYTHON_EXE layout/alr_core.py build/layout --png doc/layout` (`make layout-png`).
+(right). doc/layout/ also holds the three C2 arrays, the bias, the comparator and the phase
+generator. `make layout-png` draws every cell into build/layout and its picture into doc/layout.
 
 ## Results
 
@@ -212,7 +215,7 @@ benches/runs.toml, and their results are in doc/design_review.rst.
 | flow/ | the controller's ORFS configuration, constraints, flow hooks, flow script and report reader |
 | benches/ | ngspice decks, one for each figure, and their shared includes |
 | tests/ | the controller's testbenches (alone and around the model), structure check and reset test, the measurement scripts' tests, their cases, and the planted faults (tests/faults/) |
-| layout/ | alr_core.py, which draws the integrator core and the C2 arrays into build/layout |
+| layout/ | primitives.py, the drawing primitives, and one script a drawn block, each drawing into build/layout: alr_integrator.py (alr_integrator), alr_c2.py (alr_c2_32, alr_c2_40, alr_c2_48), alr_bias.py (alr_bias), alr_comparator.py (alr_comparator) and alr_phases.py (alr_phases) |
 | signoff/ | the two configurations (alrslope_core.toml for the drawn cells, alrslope.toml for the converter), their locked limits and the pending list |
 | doc/ | design review, design notes, the crossings, the model's guide, the model bench, the datasheet, pictures of the layout and a conversion |
 | mk/ | the controller's build and test rules |
