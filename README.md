@@ -222,15 +222,22 @@ benches/runs.toml, and their results are in doc/design_review.rst.
 
 ## Run time
 
-One conversion at 3C1/4 at tt on the extracted core, as the conversion benches run it
-(Gear, KLU, the default tolerances, a 50 ns step bound and device bypass), takes 199,846
+One conversion at 3C1/4 at tt on the extracted core, as the conversion benches ran it at
+commit d32ba60 (Gear, KLU, the default tolerances, a 50 ns step bound and device bypass;
+the decks now run without bypass), took 199,846
 Newton iterations and 236 CPU-seconds, 3.9 CPU-minutes (a plain ngspice run of conv_q3's
 deck on the circuit of commit d32ba60 with bypass added, with one other run on the
 machine). Without bypass the same run took 340 CPU-seconds. In the sign-off the
 conversions share the cores, and each took 1.7 to 5.9 minutes of wall time in the CI run of
 commit 91ace75 (the three of vr_shift and of c2_shift run side by side within one bench).
 
-The whole CI run (`bash .ci/run` on a clean clone of commit 91ace75 with nothing else
+The latest CI run (`bash .ci/run` on a clean clone of commit 38736ea with an empty HOME and
+nothing else running, every analog block extracted in the converter configuration) took
+2365 s, 39.4 minutes, on the eight cores, over the 30-minute target (signoff/pending,
+ci-wall-time). Both configurations run side by side in it; the converter configuration's
+rows took 1990 s and its three faults 362 s.
+
+The CI run on commit 91ace75 (`bash .ci/run` on a clean clone with nothing else
 running: the build, the project's tests, both configurations with the model bench, the
 controller's bench and flow, and the four planted faults) took 1083 s, 18.1 minutes, on the
 eight cores, within the 30-minute target. Of that, the converter configuration's benches
