@@ -55,7 +55,7 @@ xr3 fold2 fold3 vss sky130_fd_pr__res_high_po w=0.35 l=25 $ third segment
 xr4 fold3 fold4 vss sky130_fd_pr__res_high_po w=0.35 l=25 $ fourth segment
 xr5 fold4 fold5 vss sky130_fd_pr__res_high_po w=0.35 l=25 $ fifth segment
 xr6 fold5 ramp vss sky130_fd_pr__res_high_po w=0.35 l=25 $ sixth segment
-xc ramp vss sky130_fd_pr__cap_mim_m3_1 w={cw} l={cw}
+xc ramp vss sky130_fd_pr__cap_mim_m3_1 w={cw} l={cw} $ square MIM, side set at the instance
 xtrip sharp ramp vdd vss alr_phases_inv
 xout y sharp vdd vss alr_phases_inv
 .ends
@@ -127,8 +127,8 @@ xn1 n1 ckb n2d vdda vssa alr_phases_nor2
 xn2 n2 ckd n1d vdda vssa alr_phases_nor2
 xn1b n1b n1 vdda vssa alr_phases_inv
 xn2b n2b n2 vdda vssa alr_phases_inv
-xn1d n1b n1d vdda vssa alr_phases_delay cw=7
-xn2d n2b n2d vdda vssa alr_phases_delay cw=7
+xn1d n1b n1d vdda vssa alr_phases_delay cw=7 $ about 100 fF, keeps the non-overlap gap over 10 ns at fast
+xn2d n2b n2d vdda vssa alr_phases_delay cw=7 $ about 100 fF, keeps the non-overlap gap over 10 ns at fast
 
 * Hold the plate phase from phi2 delayed to phi1 delayed
 * ppb is a dynamic store: n2d pulls it low, n1d (through n1dn) pulls it high, and it floats only

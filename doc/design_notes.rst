@@ -201,36 +201,46 @@ A decision resolved in one time step
    333f832, extracted core and schematic blocks), and code 0 before the strobe was
    corrected. A plain run of ``conv_q3``'s deck at tt without the forced steps had as few
    as 16 time points in a 3 ns decision window. Every conversion deck now has a PWL source on
-   an otherwise unused node (benches/include/sources.inc) with a corner every 0.1 ns for
-   6 ns after each CLK rise from the first strobed one, which keeps the step near 10 ps,
+   an otherwise unused node (benches/include/sources.inc) with a corner every 0.1 ns from
+   1 to 5.5 ns after each CLK rise from the first strobed one, which keeps the step near 10 ps,
    and benches/include/decisions.inc prints the fewest accepted points in any 3 ns window
    after a strobe's rise. With it ``conv_low`` reads 5 at tt with at least 139 points in a
    window, and ``conv_q3`` at tt took 163 CPU-seconds against 130 without the forced
    steps (plain runs of the same deck, extracted core, one other run on the machine), so
    the forced steps cost about a quarter more. Device bypass kept the window well over 10
-   points, but with every block drawn it moved the switches' charge: ``conv_low`` read 6 at
-   tt with bypass and 5 without, and the bypass-free reference at reltol 1e-5 of the range
-   sweep reads 5 (plain runs of the sweep's deck for 64·dC/C1 = 5.21). The conversion decks
-   now run without bypass.
+   points, but it moved codes near their edges (next entry), so the conversion decks now run
+   without bypass.
 
-The conversion at 5.21 reads 6 at tt
-   With all five blocks extracted, ``conv_low`` reads 6 at tt for 64·dC/C1 = 5.21 (row
-   low_code, 0.79 LSB of its 1). The waveforms of that conversion with the sign-off's
-   settings (x05 of the range sweep at tt, with the latch's nodes saved) show that the
-   decisions are right: each strobe crosses 0.9 V 2.1 ns after CLK's edge starts, the
-   StrongARM's nodes part by 0.9 V 0.45 to 0.7 ns later with 21 to 33 accepted points
-   between, and the fewest points in a 6 ns window after CLK is 210 (median step 17 ps).
-   OUT stands 0.5 mV above its phi1 level after the fifth full step, where an ideal
-   integrator would stand 2.2 mV below, so the sixth step is taken. The difference is the
-   net charge per cycle that the model bench reads at tt (0.375 fC over about 70 cycles,
-   2.6 mV on C2). With the bias, the comparator and the phase generator as schematics it was
-   0.196 fC. Plain runs of the model bench's charge deck at tt read 0.358 fC with every block
-   extracted, 0.245 fC with the phase generator's schematic in place of its extraction,
-   0.310 fC with the comparator's, and 0.268 fC with both, so most of the rise follows the
-   drawn phase generator's switch-drive edges, against which the dummies were trimmed on the
-   schematic (signoff/pending, switch-charge). Inside the model bench the same deck read
-   0.375 fC, and run again alone in that bench's folder 0.358 fC, twice alike; the cause of
-   that difference was not found, so the figure is good to a few hundredths of a fC.
+Codes near their edges move with the simulator's tolerance
+   With every block extracted and device bypass on, ``conv_low`` read 6 at tt for
+   64·dC/C1 = 5.21, where the range sweep's reference at reltol 1e-5 without bypass reads 5.
+   Without bypass it reads 5 (row low_code 0.21 LSB in the CI run of commit 38736ea). At the
+   default reltol without bypass, four of the sweep's 24 inputs still read one code from
+   their references, in both directions: 1.20 and 11.31 read 2 and 12 at tt, and 24.71 and
+   41.68 read 24 and 41 at fast (plain runs of the sweep's decks on the circuit as it now
+   is). At reltol 3e-4 without bypass, 1.20, 5.21 and 11.31 at tt and all 16 inputs at slow
+   and fast read as the references, so the four misses are numerical. The five larger
+   inputs at tt were not run to the end at 3e-4.
+
+   The waveforms of two conversions at tt with the sign-off's settings (conv_low's deck from
+   the CI run of commit 38736ea with the input changed, OUT, the strobe and the latch's nodes
+   saved) show every decision resolved in small steps. At 64·dC/C1 = 60.90 the code is 61,
+   and each of the 63 strobes crosses 0.9 V 1.1 ns after CLK does. The StrongARM's nodes part
+   by 0.9 V 0.39 to 0.52 ns later with at least 19 accepted points between, and every 3 ns
+   window after a strobe holds at least 133 points (median step 18 ps). At 1.20 the code is
+   2. After the 64 accumulations OUT stands 11.09 mV above its phi1 level, 1.55 steps of
+   7.17 mV where 1.20 steps are ideal, so the half step leaves it 1.05 steps up and two
+   extractions are taken. That 0.35 LSB is 25 fC on C2, about 0.38 fC a cycle, as the charge
+   deck reads at the default reltol.
+
+   The error is charge that Newton's tolerance leaves on C2 each cycle. The model bench's
+   charge deck at tt, every block extracted, reads 0.358 fC a cycle at the default reltol,
+   0.175 fC at 3e-4 and 0.148 fC at 1e-4 (plain runs), so about half of the bench's tt
+   figure is numerical. Over the 70 to 130 cycles of a conversion that is 0.2 to 0.4 LSB,
+   which moves only inputs that sit that close to a code edge. The sign-off's inputs sit
+   near the middle of a code, and its rows hold. The decks stay at the default reltol until
+   the cost of 3e-4 in CPU time has been measured on an idle machine, because CI is already
+   over its 30-minute target (signoff/pending, range-sweep).
 
 Switch charge
 -------------

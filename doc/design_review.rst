@@ -247,15 +247,17 @@ comparator and the phase generator), in the sign-off runs named in each row.
      - Every conversion deck has a PWL source on an unused node with a corner every
        0.1 ns from 1 to 5.5 ns after each strobed CLK rise, which keeps the step near
        10 ps over every decision, and prints the fewest accepted time points in any 3 ns
-       window after a strobe (benches/include/decisions.inc). Device bypass stays,
-       because that figure holds with it and the range sweep agrees with bypass-free
-       references.
+       window after a strobe (benches/include/decisions.inc). The decks run without device
+       bypass, which moved 64·dC/C1 = 5.21 to code 6 at tt.
      - rows decision_points_* on conv_zero, conv_q1, conv_q3 (with its seeds), conv_over,
        conv_low, vr_shift, c2_shift and the model bench's conversion (at least 10 points);
        row low_code on ``conv_low`` at every corner (code within 1 LSB of 64·dC/C1 near 5);
        ``make conv-sweep``, eight inputs from 1.1 to 60.9 at each corner against
-       references at reltol 1e-5 without bypass, recorded in doc/decision_sweep.rst
-     - SWEEP_RESULT
+       references at reltol 1e-5 without bypass
+     - at least 126 points in every window and low_code 0.21, 0.34 and 0.08 LSB (CI run of
+       commit 38736ea). The sweep: 20 of 24 inputs read as their references, and four read
+       one code off, and all four read as the references at reltol 3e-4, to which the
+       decks have not moved yet (doc/design_notes.rst; signoff/pending, range-sweep)
    * - V2
      - In the half-step cycle the strobe started about 30 ns after CLK rose, inside the
        preamp's auto-zero, because the mode latches pass EXA only in the delayed phi1.
@@ -266,7 +268,9 @@ comparator and the phase generator), in the sign-off runs named in each row.
        rising edge after a cycle with an extraction mode latched. Comment corrected.
      - ``phases`` at every corner, row strobe_at_clock (strobes that start more than
        5 ns after a CLK rise)
-     - PHASES_RESULT
+     - 0 at tt, slow and fast with the drawn phase generator (CI run of commit 38736ea);
+       with the strobe gated by the mode latches alone, one strobe in each of the bench's
+       two copies started late
    * - V4
      - layout/alr_core.py held 41% of the project's code: the drawing primitives, the
        OTA, the switches, C1 and the C2 arrays.
@@ -278,7 +282,7 @@ comparator and the phase generator), in the sign-off runs named in each row.
        before and after; LVS and areas in the core configuration
      - XOR of every layer and every label empty for alr_integrator and the three C2
        arrays, so LVS and areas are unchanged (alr_integrator 4128.1 um2); LVS 7 of 7
-       cells match (CORE_RUN)
+       cells match (CI run of commit 38736ea)
    * - M3
      - The settings rule compared codes and did not bound the step, so a reference
        without bypass could still step across a decision.
@@ -295,7 +299,7 @@ comparator and the phase generator), in the sign-off runs named in each row.
        which is not drawn yet, and to the ``phases`` bench.
      - LVS of alr_bias, alr_comparator and alr_phases in the core configuration
      - netgen matches all three uniquely (28, 82 and 313 devices after merging parallel
-       devices), and both DRC decks find no error (CORE_RUN)
+       devices), and both DRC decks find no error (CI run of commit 38736ea)
    * - M7
      - The coupling budget left out the preamp's gates, which float through phi2; 0.13 fF
        of unmatched coupling from a 1.8 V net is about 1 mV.
@@ -305,8 +309,9 @@ comparator and the phase generator), in the sign-off runs named in each row.
      - row preamp_gate_coupling: the difference of coupling from any switching net of the
        comparator (its digital ports and every net of the latch) to the two gates, at
        most 0.05 fF
-     - 0.00000 fF: az couples 0.117 fF and azb 0.051 fF to each gate, and no other
-       switching net reaches either (MODELS_RUN)
+     - 0.00000 fF (CI run of commit 38736ea): az couples 0.117 fF and azb 0.051 fF to
+       each gate, and no other switching net reaches either (sign-off run of the converter
+       configuration on commit 743336e, same comparator)
 
 V3 (the model against a transistor sweep) and V5 (noise) are taken up with the resolution
 modes, which need both.

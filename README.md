@@ -17,7 +17,7 @@ VCM and neither the OTA's offset nor the parasitics move charge into C2.
 
 ```
  ==== drawn: alr_integrator (121.9 x 33.9 um) =================      drawn: alr_c2_40 (118.7 x 83.1 um)
- CX <----[drive: CX, CR]                                      |
+ CX <----[drive: CX, CR] <-- VR, VSSA                         |
  CR <----                                                     |
  CS o-----------------+ sum                                   |
                       |                                       |
@@ -222,9 +222,9 @@ benches/runs.toml, and their results are in doc/design_review.rst.
 
 ## Run time
 
-One conversion at 3C1/4 at tt on the extracted core, as the conversion benches ran it at
-commit d32ba60 (Gear, KLU, the default tolerances, a 50 ns step bound and device bypass;
-the decks now run without bypass), took 199,846
+One conversion at 3C1/4 at tt on the extracted core, with the settings that the conversion
+benches had before commit b5abdd8 (Gear, KLU, the default tolerances, a 50 ns step bound and
+device bypass; they now run without bypass), took 199,846
 Newton iterations and 236 CPU-seconds, 3.9 CPU-minutes (a plain ngspice run of conv_q3's
 deck on the circuit of commit d32ba60 with bypass added, with one other run on the
 machine). Without bypass the same run took 340 CPU-seconds. In the sign-off the
